@@ -1,0 +1,174 @@
+..
+   ---------------------------------------------------------------
+   design_review.rst: review findings on the macro's architecture
+   ---------------------------------------------------------------
+
+=====================================
+ikat-ninecell design review findings
+=====================================
+
+1. Findings
+===========
+
+The architecture was reviewed before circuit design, by reading and
+calculation only, against the specification. Each finding below was worked
+as a concrete failing case. The estimates in the cases come from the kit's
+Liberty, irsim and model files, not from simulation, and the fix column
+says where the design now answers them.
+
+The first review gave the findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A stored 1 keeps the read pull-down off, so RBL stays high and SO
+       stays low. An output latch that stores SO returns every bit inverted,
+       while a model written to the pins still passes.
+     - critical
+     - The output stage drives Q to the complement of SO.
+     - function rows, and read_access in both directions
+   * - R2
+     - With the same sense on RRBL, the replica leads a data column only by
+       the RWL wire delay. A 4-sigma-slow data cell (read current at 0.72
+       of nominal, from about 55 mV of threshold sigma on a minimum read
+       stack) trips after the fastest replica, and the wrong bit is
+       captured. No whole-core run has mismatch on the read path.
+     - critical
+     - The replica column uses the data sense unchanged and is slowed by
+       load: dummy read stacks with RWL low, and a wider active stack.
+       Margin rule: DONE after a 4-sigma-slow data cell with the replica
+       2 sigma fast.
+     - replica_margin rows, 40 mismatch samples at ss and sf, 1.35 V,
+       -40 C and 125 C
+   * - R3
+     - At ss, 1.35 V, -40 C a kit flip-flop takes 1.1 to 1.6 ns from clock
+       to output, and decode settling and the precharge release were in
+       series with the read. Rebuilt stage by stage, the read came to 4.9
+       to 6.5 ns against 6 ns.
+     - major
+     - Input latches are transparent while CLK is low, so the address is
+       predecoded before the edge. PCH_B rises straight from the buffered
+       clock with the keepers holding RBL, RE follows one gate later, and
+       SAE drives the output stage. Budget target 4.5 ns at ss and sf.
+     - read_access at every corner and both temperatures, decoder rows
+   * - R4
+     - A keeper taking 20% of the read current at ss takes about 44% at
+       sf, -40 C and 63% at sf, 125 C, where the pfet is strong and the
+       nfet weak, and slows a weak cell's discharge by 1.5 times.
+     - major
+     - The keeper is sized at sf, 1.35 V, both temperatures, against a
+       4-sigma-slow cell, and for hold at fs and ff, 1.95 V, 125 C.
+     - read_access at sf, replica_margin at sf
+   * - R5
+     - A read measured right after power-up depends on the output latch's
+       start state. A leakage operating point from a symmetric start puts
+       Q and QB both near 0.98 V at ff and draws microamperes a cell.
+     - major
+     - Every bench starts from a VDD ramp or from explicit initial states
+       that it checks (each storage pair apart by 80% of VDD).
+       read_access measures reads 4 and 6 of six operations. Leakage
+       stores all 0 and all 1 and is taken from a transient.
+     - read_access, write_time and leakage benches
+   * - R6
+     - One enable for wordlines and write drivers released the 0 bitline
+       about 0.15 ns before WL fell at ss, -40 C, 1.35 V, so the written
+       cell saw a read against a stiff bitline.
+     - minor
+     - The write drivers have their own enable WDE, which falls only after
+       every WL is low.
+     - write_time.state_held, 2 ns after WL falls
+   * - R7
+     - Every March C- run was against a fault-free model, so an engine
+       that keeps the last failing address, or a comparator tied to pass,
+       gives zero failures.
+     - major
+     - The March C- bench plants faults in the model from the bench side
+       and checks the verdict and the first failing address against its
+       own reference.
+     - logic and model rows (not built yet)
+   * - R8
+     - The test mux acts in every normal cycle but was in no transistor
+       bench, adding 0.3 to 0.6 ns at ss, 1.35 V.
+     - major
+     - CLK and Q bypass the mux. Once the wrapper exists, its mapped
+       netlist stands in front of the core in the function and power
+       benches.
+     - function and power rows (test mux not built yet)
+   * - R9
+     - The CI budget counted 5 of about 46 whole-core runs.
+     - major
+     - Every run is budgeted, read and write benches start from explicit
+       states with at most 6 cycles, and the cost per cycle and the CI
+       wall time are measured and recorded.
+     - the cost figures in the README
+   * - R10
+     - With a minimum access device and equal widths, write margin at
+       mean minus 3 sigma is about -10 mV at sf, -40 C. An access device
+       twice the pull-up gives about 225 mV there but about 145 mV at sf,
+       125 C.
+     - minor
+     - The write margin is designed at sf, 1.35 V, at both temperatures.
+       The pull-up is a long-channel device, which also holds its leakage
+       at 125 C.
+     - write_margin rows and the crossing runs
+   * - R11
+     - RST_N reaches only the engine and Q is unknown until the first
+       read, so a reset test over the wrapper's outputs counts 16 unknown
+       outputs.
+     - minor
+     - The reset test covers the engine and mux outputs. Q is documented
+       as undefined until the first read, and the model is not zeroed.
+     - logic reset row (not built yet)
+
+A second review added the cases in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A row decoder that decodes AL2 twice instead of AL3 and AL2 maps
+       words 0 to 3 onto words 8 to 11. A checkerboard word depends only on
+       A0, so aliased words hold equal data and a write-all, read-all
+       function bench returns 512 of 512.
+     - major
+     - The function bench writes the checkerboard everywhere, then reads
+       each word and writes its inverse before moving on, then reads every
+       word. A transistor-level March C- at typical is a make target.
+     - function rows, make march-tt
+   * - S2
+     - A registered test mux would move every normal access one clock
+       cycle later than the core's, against the pin timing.
+     - major
+     - The path from the pins through the mux is combinational. Only the
+       engine's own outputs are registered.
+     - test mux (not built yet)
+   * - S3
+     - An address that changes at the CLK edge is latched correctly but
+       reaches the row gates after WE, so the previous row can be written.
+       No setup or hold figure is defined for users.
+     - major
+     - Setup (through mux, latch and predecoder) and hold are to be
+       measured at every corner and given in the datasheet, the model and
+       the flow's constraints.
+     - still open
+   * - S4
+     - A replica margin accepted at mean minus 3 sigma lets roughly one
+       macro in four return a wrong bit, because the margin rule needs
+       about 4.5 sigma (a 4-sigma cell against a 2-sigma replica).
+     - major
+     - The replica margin rows hold the mean at least 0 and sigma over
+       mean at most 0.2222, which is the mean minus 4.5 sigma at least 0.
+     - replica_margin rows
