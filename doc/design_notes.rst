@@ -1,0 +1,108 @@
+..
+   ---------------------------------------------------------------
+   design_notes.rst: design failures met, with cause and fix
+   ---------------------------------------------------------------
+
+==========================
+ikat-ninecell design notes
+==========================
+
+1. Design failures
+==================
+
+Each failure below was met in simulation of the schematic while the first
+transistor-level cut was designed. Figures name the bench and corner that
+showed them.
+
+1.1 Skewed corners are named by the nfet first
+----------------------------------------------
+
+The budgets were written for sf as the corner with the strong pfet and the
+weak nfet. In the kit's models sf has the fast nfet and the slow pfet (at
+1.35 V, 27 C, 1 um devices: nfet 265 uA at sf against 232 uA at tt, pfet
+62 uA at sf against 78 uA at tt). The keeper fight and the worst write
+margin are therefore at fs. The replica-margin rows run fs at 1.35 V as
+well as ss and sf, and the keeper and write margin were sized at fs.
+
+1.2 Cell ratio of 1
+-------------------
+
+With the pull-down equal to the access device, the 0 node rose to 0.315 V
+with WL and both bitlines high at tt, 1.8 V, so the pair was only 82.5% of
+VDD apart. The pull-down was widened to 1.5 times the access device
+(0.96 um against 0.64 um).
+
+1.3 Minimum access device
+-------------------------
+
+With a 0.42 um access device the write margin had 47 mV of sigma, giving
+166 mV at mean minus 3 sigma at fs, 1.35 V, 125 C against the 250 mV
+target. Longer pull-ups helped little (210 mV at L = 0.50). An access
+device of 0.64 um with the wider pull-down gives 307 mV there and 284 mV
+at fs, 1.35 V, -40 C.
+
+1.4 Open curve ends taken as a lobe
+-----------------------------------
+
+The first lobe finder of the butterfly measurement counted the open ends
+of a monostable pair as lobes and gave a retention voltage of 0.05 V. A
+lobe now counts only where the two curves meet at both of its ends.
+
+1.5 RE tail shorter than the RWL fall
+-------------------------------------
+
+With three inverters in the RE tail, PCH_B fell only 34 to 67 ps after the
+last RWL reached 10% at tt, ff and fs, so the precharge could meet a read
+stack still on. Five stages at L = 0.3 give at least 135 ps.
+
+1.6 Write timer too long
+------------------------
+
+Five inverters at L = 1.0 gave a 5.6 ns WL at ss, -40 C, 29 times the cell
+flip. Three inverters at L = 0.5 after the WE tail give 3.8 ns at ss and
+1.3 ns at tt, still 15 to 19 times the flip.
+
+1.7 Slow WDE edge
+-----------------
+
+A 6 um pull-up on WDE left the bitline reaching 10% only 0.38 ns after WDE
+at ss, -40 C. A 10 um pull-up and 3 um WR_B pull-downs bring this to
+0.30 ns.
+
+1.8 DONE to SAE over budget
+---------------------------
+
+DONE to SAE was 0.275 ns at ss, -40 C with 1 um SAE NAND pull-downs, and
+0.389 ns once the real output stages loaded SAE. The pull-downs are 1.5 um.
+The figure is still above its 0.3 ns share of the budget at ss, -40 C, and
+the whole read stays inside its target (section 1.9).
+
+1.9 Output stage too slow
+-------------------------
+
+The first output stage drove the 10 fF pin from its clocked stage and put
+about 5 fF a stage on SAE. SAE took 600 ps to rise and the output 880 ps.
+The stage now makes SOB before SAE arrives, captures into a small node and
+lets SAE drive one inverter. SAE to the last Q within 10% is 0.60 ns at ss,
+1.35 V, -40 C, and CLK to Q 3.22 ns on the replica-margin bench.
+
+1.10 Keeper too strong
+----------------------
+
+A keeper at L = 0.5 took 48% of a 4-sigma-slow cell's read current at fs,
+1.35 V, 125 C. At L = 1.5 it takes 14.2% there, and 9.1% at -40 C.
+
+1.11 Sense nfet loading RBL
+---------------------------
+
+At L = 1.0 the weak sense nfet added 3.6 fF to RBL, and at minimum size its
+trip spread was 35 mV. L = 0.3 gives 15 mV of trip spread for 14 ps more on
+the read.
+
+1.12 Too few dummy stacks
+-------------------------
+
+With 48 dummy stacks on RRBL, DONE came only just after the data sense in
+the worst case of the margin rule (4-sigma-slow data cell, 2-sigma-fast
+replica, trips and keepers at their worst). With 64 it comes 58 ps later at
+fs, 1.35 V, -40 C and at least 129 ps later elsewhere.
