@@ -42,7 +42,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j 7
 
 check: fresh test signoff
 

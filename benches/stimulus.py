@@ -361,7 +361,7 @@ def power_deck():
     stop = start + (len(operations) - POWER_SKIP_CYCLES) * PERIOD_NS
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
               "save i(vvdd) i(vvdda) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-              tran_line(stop), "",
+              tran_line(stop_ns(operations)), "",
               f"* Whole cycles from cycle {POWER_SKIP_CYCLES + 1}",
               f"meas tran vdd_current avg i(vvdd) from={start:.3f}n to={stop:.3f}n",
               f"meas tran vdda_current avg i(vvdda) from={start:.3f}n to={stop:.3f}n",
