@@ -106,3 +106,19 @@ With 48 dummy stacks on RRBL, DONE came only just after the data sense in
 the worst case of the margin rule (4-sigma-slow data cell, 2-sigma-fast
 replica, trips and keepers at their worst). With 64 it comes 58 ps later at
 fs, 1.35 V, -40 C and at least 129 ps later elsewhere.
+
+1.13 Latches still open when WE rose
+------------------------------------
+
+The setup and hold bench showed that at ss, 1.35 V, -40 C an address or
+data bit that moved up to 0.68 ns after the CLK edge still reached the
+cells, and that an address moving 0.5 to 0.66 ns after the edge raised the
+WL of a third row, which was written. LEN closed the latches through a
+0.84 um NOR pull-down and a 4 um driver into about 130 fF, so it rose
+0.65 ns after CLK while WE rose after 0.5 ns. The NOR pull-down is now
+4 um and the LEN driver 16 um, and RD_B and WR_B are NAND3 gates that wait
+for LEN, so no RWL, WL or write bitline moves before the latches hold.
+Address and data hold at ss, 1.35 V, -40 C came down to 0.30 ns. The read
+pays for this ordering, with CLK to the far RWL at 1.09 ns against 0.91 ns
+on the decoder bench and read access at 3.59 ns against 3.34 ns on the
+read_access bench, both at ss, 1.35 V, -40 C.

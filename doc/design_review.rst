@@ -160,10 +160,14 @@ A second review added the cases in the next table.
        reaches the row gates after WE, so the previous row can be written.
        No setup or hold figure is defined for users.
      - major
-     - Setup (through mux, latch and predecoder) and hold are to be
-       measured at every corner and given in the datasheet, the model and
-       the flow's constraints.
-     - still open
+     - The case held. At ss, 1.35 V, -40 C the latches closed 0.65 ns
+       after CLK, later than WE, and an address moving inside that time
+       wrote a third row. LEN is now driven harder, and RE and WE wait for
+       it. Write setup and hold of the address and data are measured at
+       every corner. The datasheet, the model and the flow's constraints
+       on the mux outputs are to carry them.
+     - setup_address, hold_address, setup_data and hold_data rows. Read
+       and CEN and WEN setup and hold are still open (listed)
    * - S4
      - A replica margin accepted at mean minus 3 sigma lets roughly one
        macro in four return a wrong bit, because the margin rule needs

@@ -6,10 +6,10 @@
 * ---------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------
-XCKB_P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ first stage behind the 50 ohm pin
-XCKB_N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ first stage behind the 50 ohm pin
-XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 11 um of gate: two NAND2, two AOI21, the LEN NOR3
-XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+XCKB_P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage behind the 50 ohm pin, drives CK
+XCKB_N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage behind the 50 ohm pin, drives CK
+XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 18 um of gate: two NAND3, two AOI21, the LEN NOR3
+XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
 
 * Latched write enable complement
 XWNB_P WENLB WENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles while CLK is low
@@ -37,12 +37,15 @@ XREN_NC RD_EN CENL  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XREN_NW RD_EN WENLB VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XREN_NR RD_EN RDONE VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DONE ends the read through this device
 
-* RD_B = NAND(CK, RD_EN), CK nearest the output
-* RD_EN settles while CLK is low, so only CK is on the timed path.
-XRDB_PC RD_B CK    VDD  VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
-XRDB_PE RD_B RD_EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
-XRDB_NC RD_B CK    RDB_N VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ clock path: 12 um of RE and PCH_B gates
-XRDB_NE RDB_N RD_EN VSS  VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ same as its stack partner
+* RD_B = NAND(CK, LEN, RD_EN), LEN nearest the output
+* RE waits for LEN, so an address that moves after the edge can't reach a
+* RWL once the read has started. RD_EN settles while CLK is low.
+XRDB_PC RD_B CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
+XRDB_PL RD_B LEN   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
+XRDB_PE RD_B RD_EN VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
+XRDB_NL RD_B  LEN   RDB_N VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ clock path: 12 um of RE and PCH_B gates through a stack of three
+XRDB_NC RDB_N CK    RDB_M VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ same as its stack partners
+XRDB_NE RDB_M RD_EN VSS   VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ same as its stack partners
 
 * RE buffer
 XRE_P RE RD_B VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 row gates, SAE and the tail, about 65 fF
@@ -98,11 +101,15 @@ XWEN_NC WR_EN CENL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 XWEN_NW WR_EN WENL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XWEN_NT WR_EN WTDONE VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the timer ends the write through this device
 
-* WR_B = NAND(CK, WR_EN), CK nearest the output
+* WR_B = NAND(CK, LEN, WR_EN), LEN nearest the output
+* WE and WDE wait for LEN, so the address and data are held by the
+* latches before any WL or bitline moves.
 XWRB_PC WR_B CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a write
+XWRB_PL WR_B LEN   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a write
 XWRB_PE WR_B WR_EN VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a write
-XWRB_NC WR_B CK    WRB_N VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock path: 20 um of WE and WDE gates
-XWRB_NE WRB_N WR_EN VSS  VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as its stack partner
+XWRB_NL WR_B  LEN   WRB_N VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ clock path: 20 um of WE and WDE gates through a stack of three
+XWRB_NC WRB_N CK    WRB_M VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as its stack partners
+XWRB_NE WRB_M WR_EN VSS   VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as its stack partners
 
 * WE buffer
 XWE_P WE WR_B VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 row gates and the tail, about 60 fF
@@ -140,9 +147,9 @@ XTM3_N TIMER TM2     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.12 as=0.
 XLNB_PC LNB_1 CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three; opening the latches is not timed
 XLNB_PP LNB_2 PCH_B LNB_1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three
 XLNB_PW LEN_B WDE   LNB_2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three
-XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ closes the latches from the clock edge
+XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the latches from the clock edge; RE and WE wait for it
 XLNB_NP LEN_B PCH_B VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
 XLNB_NW LEN_B WDE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
-XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 latch clock pins and wire, about 100 fF
-XLEN_N  LEN   LEN_B VSS   VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=16.00 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 22 latch clock pins, two NAND3 and wire, about 130 fF, in one FO4
+XLEN_N  LEN   LEN_B VSS   VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the latches, which is not timed
 .ends control
