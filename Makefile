@@ -56,7 +56,8 @@ sim: netlists
 # Transistor-level March C- at typical, recorded in runs/
 march-tt: netlists
 	mkdir -p runs
-	signoff sim $(CONFIG) march_cm --corner tt 2>&1 | tee runs/march_cm_tt.log
+	signoff sim $(CONFIG) march_cm --corner tt --out build/march-tt 2>&1 | tee runs/march_cm_tt.log
+	grep -E '^(bits_read|failures) = ' build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
 
 clean:
 	rm -rf build

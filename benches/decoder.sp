@@ -125,7 +125,7 @@ XWDE_GATE_P vdd wde vdd vdd sky130_fd_pr__pfet_01v8 w=25.20 l=0.15 ad=7.31 as=7.
 
 * The 16 data latches as their clock gates
 XLEN_GATE_N 0   len 0   0   sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
-XLEN_GATE_P vdd len vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.80 as=7.80 pd=54.34 ps=54.34
+XLEN_GATE_P vdd len vdd vdd sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.69 as=11.69 pd=81.22 ps=81.22
 
 * ---------------------------------------------------------------
 * Measurement

@@ -1,6 +1,6 @@
-setup and hold of the address and data inputs on a write
+setup and hold of the inputs on a read and a write
 * ---------------------------------------------------------------
-* setup_hold.sp: input setup and hold of a write
+* setup_hold.sp: input setup and hold of reads and writes
 * ---------------------------------------------------------------
 .csparam vdd_c = {vdd}
 
@@ -12,13 +12,12 @@ Vvdd vdd 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 6n 100p 100p 9.9n 20n)
 Rclk clk_s clk 50
 
-* Write on every edge
-Vcen cen_s 0 0
+* Every pin edge is set by the searches below
+Vcen cen_s 0 PWL(0 0 30n 0)
 Rcen cen_s cen 50
-Vwen wen_s 0 0
+Vwen wen_s 0 PWL(0 0 30n 0)
 Rwen wen_s wen 50
 
-* Address and data edges are set by the searches below
 Va0 a0_s 0 PWL(0 0 30n 0)
 Ra0 a0_s a0 50
 Va1 a1_s 0 PWL(0 0 30n 0)
@@ -31,7 +30,7 @@ Ra3 a3_s a3 50
 Vd0 d0_s 0 PWL(0 0 30n 0)
 Rd0 d0_s d0 50
 
-* No read is made, so the replica sense stays idle
+* No replica column, so a read lasts until CLK falls
 Vdone done_s 0 0
 Rdone done_s done 50
 
@@ -132,7 +131,7 @@ XWDE_GATE_P vdd wde vdd vdd sky130_fd_pr__pfet_01v8 w=25.20 l=0.15 ad=7.31 as=7.
 
 * The other 15 data latches as their clock gates
 XLEN_GATE_N 0   len 0   0   sky130_fd_pr__nfet_01v8 w=12.60 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
-XLEN_GATE_P vdd len vdd vdd sky130_fd_pr__pfet_01v8 w=25.20 l=0.15 ad=7.31 as=7.31 pd=51.98 ps=51.98
+XLEN_GATE_P vdd len vdd vdd sky130_fd_pr__pfet_01v8 w=37.80 l=0.15 ad=10.96 as=10.96 pd=76.18 ps=76.18
 
 * Data latch output
 Cwire_dl0 dl0 0 3.00f
@@ -140,13 +139,17 @@ Cwire_dl0 dl0 0 3.00f
 * ---------------------------------------------------------------
 * Measurement
 * ---------------------------------------------------------------
-* Each search halves the interval between an input time that writes
-* word 10 correctly and one that does not. A correct write leaves the
-* column-0 cell of word 10 at 0 and that of word 5 at 1, and keeps every
-* other WL below 10% of VDD, since a half-changed address selects a third
-* row. The time on the correct side is reported.
+* Each search moves one pin at a time around the CLK edge and halves the
+* interval between a time at which word 10 is written or read correctly
+* and one at which it is not. The time on the correct side is reported.
+* A correct write leaves the column-0 cell of word 10 at 0 and that of
+* word 5 at 1. A correct read leaves both cells alone. In both, only the
+* selected WL or RWL of word 10 rises above 10% of VDD, since a
+* half-changed address selects a third row, and it reaches 50% at most
+* 50 ps later than with the pin moved at the correct end.
 .control
 save clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13
 + q5_14 q5_15 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 q10_6 q10_7 q10_8 q10_9 q10_10 q10_11 q10_12
 + q10_13 q10_14 q10_15 cenl wenl al0 al1 al2 al3 dl0 qb5_0 qb5_1 qb5_2 qb5_3 qb5_4 qb5_5 qb5_6
@@ -163,108 +166,137 @@ set side_b = ( qb5_0 qb5_1 qb5_2 qb5_3 qb5_4 qb5_5 qb5_6 qb5_7 qb5_8 qb5_9 qb5_1
 + xlatch_a1.x xlatch_a2.x xlatch_a3.x xlatch_d0.x )
 
 let low = 0.1 * vdd_c
+let half = 0.5 * vdd_c
 let high = 0.9 * vdd_c
 let edge = 6e-9
 let steps = 8
+let pushout = 50e-12
+let searches = 12
 
-* Searches: address setup, address hold, data setup, data hold
-* Each vector holds one entry a search. The ends are given in seconds
-* from the edge, at least 3 ns apart.
-let first_of = vector(4)
-let address_of = vector(4)
-let data_of = vector(4)
-let from_of = vector(4)
-let to_of = vector(4)
-let good_of = vector(4)
-let bad_of = vector(4)
-let result_of = vector(4)
-let decided_of = vector(4)
-
-let first_of[0] = 0
-let address_of[0] = 0
-let data_of[0] = 30e-9
-let from_of[0] = 0
-let to_of[0] = 0
-let good_of[0] = -3e-9
-let bad_of[0] = 2e-9
-
-let first_of[1] = 1
-let address_of[1] = 0
-let data_of[1] = 30e-9
-let from_of[1] = 0
-let to_of[1] = 0
-let good_of[1] = 3e-9
-let bad_of[1] = -2e-9
-
-let first_of[2] = 1
-let address_of[2] = 30e-9
-let data_of[2] = 0
-let from_of[2] = 1
-let to_of[2] = 0
-let good_of[2] = -3e-9
-let bad_of[2] = 2e-9
-
-let first_of[3] = 1
-let address_of[3] = 30e-9
-let data_of[3] = 0
-let from_of[3] = 0
-let to_of[3] = 1
-let good_of[3] = 3e-9
-let bad_of[3] = -2e-9
+* Searches, one column each
+*   0, 1    write address setup and hold
+*   2, 3    write data setup and hold
+*   4, 5    read address setup and hold
+*   6, 7    WEN setup and hold of a write
+*   8, 9    WEN setup and hold of a read
+*   10, 11  CEN setup and hold of a write
+* pin_of: 1 address, 2 data, 3 WEN, 4 CEN. The moving pin goes from
+* from_of to to_of, where an address of 1 is word 10 and 0 is word 5.
+* The other pins hold word 10, D = 0, CEN = 0 and WEN for the operation.
+compose read_of  values 0 0 0 0 1 1 0 0 1 1 0 0
+compose pin_of   values 1 1 2 2 1 1 3 3 3 3 4 4
+compose from_of  values 0 1 1 0 0 1 1 0 0 1 1 0
+compose to_of    values 1 0 0 1 1 0 0 1 1 0 0 1
+compose hold_of  values 0 1 0 1 0 1 0 1 0 1 0 1
+let result_of = vector(searches)
+let decided_of = vector(searches)
 
 let storage_ok = 1
 let search = 0
 let good = 0
 let bad = 0
 let trial = 0
+let run = 0
+let reading = 0
+let pin = 0
+let t_move = 0
+let t_move2 = 0
 let t_a = 0
 let t_d = 0
-let written = 0
-let apart = 0
-let pair = 0
-let decided = 0
-let run = 0
-let t_a2 = 0
-let t_d2 = 0
+let t_wen = 0
+let t_cen = 0
+let word_from = 0
+let word_to = 0
+let d_from = 0
+let d_to = 0
+let wen_from = 0
+let wen_to = 0
+let cen_from = 0
+let cen_to = 0
 let odd_from = 0
 let odd_to = 0
 let even_from = 0
 let even_to = 0
-let d_from = 0
-let d_to = 0
+let apart = 0
+let pair = 0
+let decided = 0
+let correct = 0
+let peak = 0
+let wl_other = 0
+let rwl_other = 0
+let selected_peak = 0
+let t_selected = 0
+let t_reference = 0
 let q_word5 = 0
 let q_word10 = 0
-let wl_other = 0
-let wl_peak = 0
-while search < 4
-  let good = good_of[search]
-  let bad = bad_of[search]
+while search < searches
+  let reading = read_of[search]
+  let pin = pin_of[search]
+  let good = -2.5e-9 + 5e-9 * hold_of[search]
+  let bad = 1.5e-9 - 3e-9 * hold_of[search]
   let decided = 1
+
+  * Pins that do not move keep their first value past the end of the run
+  let word_from = 1
+  let d_from = 0
+  let wen_from = reading
+  let cen_from = 0
+  let t_a = 30e-9
+  let t_d = 30e-9
+  let t_wen = 30e-9
+  let t_cen = 30e-9
+  if pin = 1
+    let word_from = from_of[search]
+  end
+  if pin = 2
+    let d_from = from_of[search]
+  end
+  if pin = 3
+    let wen_from = from_of[search]
+  end
+  if pin = 4
+    let cen_from = from_of[search]
+  end
+  let word_to = word_from + (pin eq 1) * (to_of[search] - word_from)
+  let d_to = d_from + (pin eq 2) * (to_of[search] - d_from)
+  let wen_to = wen_from + (pin eq 3) * (to_of[search] - wen_from)
+  let cen_to = cen_from + (pin eq 4) * (to_of[search] - cen_from)
 
   * Run 0 is the correct end, run 1 the failing end, then bisection
   let run = 0
   while run < steps + 2
     let trial = (run eq 0) * good + (run eq 1) * bad + (run gt 1) * (good + bad) / 2
-    let t_a = address_of[search] + (address_of[search] eq 0) * (edge + trial)
-    let t_d = data_of[search] + (data_of[search] eq 0) * (edge + trial)
+    let t_move = edge + trial
+    let t_a = 30e-9 - (pin eq 1) * (30e-9 - t_move)
+    let t_d = 30e-9 - (pin eq 2) * (30e-9 - t_move)
+    let t_wen = 30e-9 - (pin eq 3) * (30e-9 - t_move)
+    let t_cen = 30e-9 - (pin eq 4) * (30e-9 - t_move)
 
     * Word 5 is 0101 and word 10 is 1010, so every address pin moves
-    let t_a2 = t_a + 100e-12
-    let t_d2 = t_d + 100e-12
-    let odd_from = vdd_c * (1 - first_of[search])
-    let odd_to = vdd_c * first_of[search]
-    let even_from = odd_to
-    let even_to = odd_from
-    let d_from = vdd_c * from_of[search]
-    let d_to = vdd_c * to_of[search]
-    alter @va0[pwl] = [ 0 $&odd_from $&t_a $&odd_from $&t_a2 $&odd_to ]
-    alter @va1[pwl] = [ 0 $&even_from $&t_a $&even_from $&t_a2 $&even_to ]
-    alter @va2[pwl] = [ 0 $&odd_from $&t_a $&odd_from $&t_a2 $&odd_to ]
-    alter @va3[pwl] = [ 0 $&even_from $&t_a $&even_from $&t_a2 $&even_to ]
-    alter @vd0[pwl] = [ 0 $&d_from $&t_d $&d_from $&t_d2 $&d_to ]
+    let odd_from = vdd_c * (1 - word_from)
+    let odd_to = vdd_c * (1 - word_to)
+    let even_from = vdd_c * word_from
+    let even_to = vdd_c * word_to
+    let t_move2 = t_a + 100e-12
+    alter @va0[pwl] = [ 0 $&odd_from $&t_a $&odd_from $&t_move2 $&odd_to ]
+    alter @va1[pwl] = [ 0 $&even_from $&t_a $&even_from $&t_move2 $&even_to ]
+    alter @va2[pwl] = [ 0 $&odd_from $&t_a $&odd_from $&t_move2 $&odd_to ]
+    alter @va3[pwl] = [ 0 $&even_from $&t_a $&even_from $&t_move2 $&even_to ]
+    let odd_from = vdd_c * d_from
+    let odd_to = vdd_c * d_to
+    let t_move2 = t_d + 100e-12
+    alter @vd0[pwl] = [ 0 $&odd_from $&t_d $&odd_from $&t_move2 $&odd_to ]
+    let odd_from = vdd_c * wen_from
+    let odd_to = vdd_c * wen_to
+    let t_move2 = t_wen + 100e-12
+    alter @vwen[pwl] = [ 0 $&odd_from $&t_wen $&odd_from $&t_move2 $&odd_to ]
+    let odd_from = vdd_c * cen_from
+    let odd_to = vdd_c * cen_to
+    let t_move2 = t_cen + 100e-12
+    alter @vcen[pwl] = [ 0 $&odd_from $&t_cen $&odd_from $&t_move2 $&odd_to ]
     tran 25p 14n
 
-    * Storage pairs before any input moves
+    * Storage pairs before any pin moves
     let settled = (time ge 2n) * (time le 2.5n)
     let pair = 1
     while pair <= 39
@@ -275,30 +307,55 @@ while search < 4
       let pair = pair + 1
     end
 
+    * Wordlines other than the selected one
     let wl_other = 0
-    foreach row 0 1 2 3 4 5 6 7 8 9 11 12 13 14 15
-      let wl_peak = vecmax(v(wl$row))
-      if wl_peak > wl_other
-        let wl_other = wl_peak
+    let rwl_other = 0
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let peak = vecmax(v(wl$row))
+      if (peak > wl_other) and (reading = 1 or $row <> 10)
+        let wl_other = peak
+      end
+      let peak = vecmax(v(rwl$row))
+      if (peak > rwl_other) and (reading = 0 or $row <> 10)
+        let rwl_other = peak
       end
     end
+
+    * Selected line at 50%, or 1 s if it never gets there
+    if reading = 1
+      let selected_peak = vecmax(v(rwl10))
+      let t_selected = vecmin(time + (v(rwl10) lt half))
+    else
+      let selected_peak = vecmax(v(wl10))
+      let t_selected = vecmin(time + (v(wl10) lt half))
+    end
+    if run = 0
+      let t_reference = t_selected
+    end
+
     let q_word5 = v(q5_0)[length(time) - 1]
     let q_word10 = v(q10_0)[length(time) - 1]
-    let written = (q_word10 lt low) * (q_word5 gt high) * (wl_other lt low)
-    echo "search $&search run $&run input at $&trial s: word 10 bit 0 $&q_word10 V, word 5 bit 0 $&q_word5 V, other WL peak $&wl_other V"
+    let correct = (q_word5 gt high) * (wl_other lt low) * (rwl_other lt low)
+    let correct = correct * (selected_peak gt high) * (t_selected le t_reference + pushout)
+    if reading = 1
+      let correct = correct * (q_word10 gt high)
+    else
+      let correct = correct * (q_word10 lt low)
+    end
+    echo "search $&search run $&run pin at $&trial s: word 10 bit 0 $&q_word10 V, word 5 bit 0 $&q_word5 V, selected line at 50% $&t_selected s, other WL $&wl_other V, other RWL $&rwl_other V, correct $&correct"
     setplot const
     destroy all
 
-    if run = 0 and written = 0
+    if run = 0 and correct = 0
       let decided = 0
       let run = steps + 2
     end
-    if run = 1 and written = 1
+    if run = 1 and correct = 1
       let decided = 0
       let run = steps + 2
     end
     if run > 1 and run < steps + 2
-      if written = 1
+      if correct = 1
         let good = trial
       else
         let bad = trial
@@ -306,39 +363,62 @@ while search < 4
     end
     let run = run + 1
   end
-  let result_of[search] = good
+
+  * Setup is counted before the edge and hold after it
+  let result_of[search] = 1e9 * good * (2 * hold_of[search] - 1)
   let decided_of[search] = decided
   let search = search + 1
 end
 
-* Setup is counted before the edge and hold after it
-let setup_address_ns = -1e9 * result_of[0]
-let hold_address_ns = 1e9 * result_of[1]
-let setup_data_ns = -1e9 * result_of[2]
-let hold_data_ns = 1e9 * result_of[3]
 echo "storage_ok = $&storage_ok"
 if storage_ok = 0
-  echo "Error: a storage pair was less than 80% of VDD apart before the inputs moved"
+  echo "Error: a storage pair was less than 80% of VDD apart before the pins moved"
 end
-if decided_of[0] = 1
+if vecmin(decided_of) = 0
+  echo "Error: a search found no correct and failing end"
+else
+  let setup_address_ns = (result_of[0] gt result_of[4]) * result_of[0] + (result_of[0] le result_of[4]) * result_of[4]
+  let hold_address_ns = (result_of[1] gt result_of[5]) * result_of[1] + (result_of[1] le result_of[5]) * result_of[5]
+  let setup_data_ns = result_of[2]
+  let hold_data_ns = result_of[3]
+  let setup_control_ns = result_of[6]
+  let hold_control_ns = result_of[7]
+  foreach search 8 10
+    if result_of[$search] > setup_control_ns
+      let setup_control_ns = result_of[$search]
+    end
+  end
+  foreach search 9 11
+    if result_of[$search] > hold_control_ns
+      let hold_control_ns = result_of[$search]
+    end
+  end
+  let write_setup_address_ns = result_of[0]
+  let write_hold_address_ns = result_of[1]
+  let read_setup_address_ns = result_of[4]
+  let read_hold_address_ns = result_of[5]
+  let write_setup_wen_ns = result_of[6]
+  let write_hold_wen_ns = result_of[7]
+  let read_setup_wen_ns = result_of[8]
+  let read_hold_wen_ns = result_of[9]
+  let setup_cen_ns = result_of[10]
+  let hold_cen_ns = result_of[11]
+  echo "write_setup_address_ns = $&write_setup_address_ns"
+  echo "write_hold_address_ns = $&write_hold_address_ns"
+  echo "read_setup_address_ns = $&read_setup_address_ns"
+  echo "read_hold_address_ns = $&read_hold_address_ns"
+  echo "write_setup_wen_ns = $&write_setup_wen_ns"
+  echo "write_hold_wen_ns = $&write_hold_wen_ns"
+  echo "read_setup_wen_ns = $&read_setup_wen_ns"
+  echo "read_hold_wen_ns = $&read_hold_wen_ns"
+  echo "setup_cen_ns = $&setup_cen_ns"
+  echo "hold_cen_ns = $&hold_cen_ns"
   echo "setup_address_ns = $&setup_address_ns"
-else
-  echo "Error: address setup search has no correct and failing end"
-end
-if decided_of[1] = 1
   echo "hold_address_ns = $&hold_address_ns"
-else
-  echo "Error: address hold search has no correct and failing end"
-end
-if decided_of[2] = 1
   echo "setup_data_ns = $&setup_data_ns"
-else
-  echo "Error: data setup search has no correct and failing end"
-end
-if decided_of[3] = 1
   echo "hold_data_ns = $&hold_data_ns"
-else
-  echo "Error: data hold search has no correct and failing end"
+  echo "setup_control_ns = $&setup_control_ns"
+  echo "hold_control_ns = $&hold_control_ns"
 end
 .endc
 .end

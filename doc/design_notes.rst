@@ -122,3 +122,18 @@ Address and data hold at ss, 1.35 V, -40 C came down to 0.30 ns. The read
 pays for this ordering, with CLK to the far RWL at 1.09 ns against 0.91 ns
 on the decoder bench and read access at 3.59 ns against 3.34 ns on the
 read_access bench, both at ss, 1.35 V, -40 C.
+
+1.14 Address and control setup over budget
+------------------------------------------
+
+Once setup was judged by the selected wordline rising no more than 50 ps
+later than with the input in good time, the address setup came to
+0.69 ns and the CEN setup to 0.78 ns at ss, 1.35 V, -40 C, against 0.5 ns.
+From the pin, the latch took 0.41 to 0.50 ns and the predecoder another
+0.63 to 0.71 ns, since its NOR pull-ups were a series pair of 1.68 um
+into about 60 fF. The enable gates behind CEN and WEN were stacks of three
+1.26 um pfets. The latch input stage and output inverter, the predecoder
+pull-ups and complements, and the enable stacks were doubled. At ss,
+1.35 V, -40 C the address setup is now 0.13 ns, the CEN and WEN setup
+0.41 ns and every hold 0.34 ns or less (setup_hold bench), and CLK to the
+far RWL 1.12 ns on the decoder bench.

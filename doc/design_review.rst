@@ -162,12 +162,15 @@ A second review added the cases in the next table.
      - major
      - The case held. At ss, 1.35 V, -40 C the latches closed 0.65 ns
        after CLK, later than WE, and an address moving inside that time
-       wrote a third row. LEN is now driven harder, and RE and WE wait for
-       it. Write setup and hold of the address and data are measured at
-       every corner. The datasheet, the model and the flow's constraints
-       on the mux outputs are to carry them.
-     - setup_address, hold_address, setup_data and hold_data rows. Read
-       and CEN and WEN setup and hold are still open (listed)
+       wrote a third row. The address setup through latch and predecoder
+       was 0.69 ns. LEN is now driven harder, RE and WE wait for it, and
+       the latch, predecoder and enable gates are faster. Setup and hold
+       of the address (read and write), data, WEN (read and write) and
+       CEN (write) are measured at every corner, each at most 0.5 ns. The
+       datasheet, the model and the flow's constraints on the mux outputs
+       are to carry them (listed with those parts).
+     - setup_address, hold_address, setup_data, hold_data, setup_control
+       and hold_control rows
    * - S4
      - A replica margin accepted at mean minus 3 sigma lets roughly one
        macro in four return a wrong bit, because the margin rule needs

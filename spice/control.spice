@@ -12,8 +12,8 @@ XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=
 XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
 
 * Latched write enable complement
-XWNB_P WENLB WENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles while CLK is low
-XWNB_N WENLB WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XWNB_P WENLB WENL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the RD_EN stack; part of the WEN setup
+XWNB_N WENLB WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
 
 * ---------------------------------------------------------------
 * Read
@@ -30,9 +30,9 @@ XRDI_P  RDONE  RDONEB VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 XRDI_N  RDONE  RDONEB VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * RD_EN = not CENL and WENL and not RDONE
-XREN_PC REN_1 CENL  VDD   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three; settles before CLK rises
-XREN_PW REN_2 WENLB REN_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-XREN_PR RD_EN RDONE REN_2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
+XREN_PC REN_1 CENL  VDD   VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three; its rising edge is part of the CEN and WEN setup
+XREN_PW REN_2 WENLB REN_1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three
+XREN_PR RD_EN RDONE REN_2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three
 XREN_NC RD_EN CENL  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XREN_NW RD_EN WENLB VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XREN_NR RD_EN RDONE VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DONE ends the read through this device
@@ -94,9 +94,9 @@ XWDI_P  WTDONE  WTDONEB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 XWDI_N  WTDONE  WTDONEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * WR_EN = not CENL and not WENL and not WTDONE
-XWEN_PC WEN_1 CENL   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three; settles before CLK rises
-XWEN_PW WEN_2 WENL   WEN_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-XWEN_PT WR_EN WTDONE WEN_2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
+XWEN_PC WEN_1 CENL   VDD   VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three; its rising edge is part of the CEN and WEN setup
+XWEN_PW WEN_2 WENL   WEN_1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three
+XWEN_PT WR_EN WTDONE WEN_2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three
 XWEN_NC WR_EN CENL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XWEN_NW WR_EN WENL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XWEN_NT WR_EN WTDONE VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the timer ends the write through this device
@@ -150,6 +150,6 @@ XLNB_PW LEN_B WDE   LNB_2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0
 XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the latches from the clock edge; RE and WE wait for it
 XLNB_NP LEN_B PCH_B VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
 XLNB_NW LEN_B WDE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
-XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=16.00 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 22 latch clock pins, two NAND3 and wire, about 130 fF, in one FO4
+XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=16.00 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 22 latch clock pins, two NAND3 and wire, about 150 fF
 XLEN_N  LEN   LEN_B VSS   VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the latches, which is not timed
 .ends control

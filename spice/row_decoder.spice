@@ -8,32 +8,32 @@
 .subckt row_predecode A0 A1 P0 P1 P2 P3 VDD VSS
 
 * Complements
-XA0B_P A0B A0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two NOR inputs of load
-XA0B_N A0B A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XA1B_P A1B A1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two NOR inputs of load
-XA1B_N A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XA0B_P A0B A0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two NOR inputs of 3.36 um
+XA0B_N A0B A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
+XA1B_P A1B A1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two NOR inputs of 3.36 um
+XA1B_N A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
 
 * P0 = NOR(A1, A0)
-XP0_P1 P0_M A1 VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series pair into eight row gates; settles while CLK is low
-XP0_P0 P0   A0 P0_M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as its stack partner
+XP0_P1 P0_M A1 VDD  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ series pair into eight row gates, about 60 fF; sets the address setup
+XP0_P0 P0   A0 P0_M VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ same as its stack partner
 XP0_N1 P0   A1 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP0_N0 P0   A0 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 
 * P1 = NOR(A1, A0B)
-XP1_P1 P1_M A1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series pair into eight row gates; settles while CLK is low
-XP1_P0 P1   A0B P1_M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as its stack partner
+XP1_P1 P1_M A1  VDD  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ series pair into eight row gates
+XP1_P0 P1   A0B P1_M VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ same as its stack partner
 XP1_N1 P1   A1  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP1_N0 P1   A0B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 
 * P2 = NOR(A1B, A0)
-XP2_P1 P2_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series pair into eight row gates; settles while CLK is low
-XP2_P0 P2   A0  P2_M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as its stack partner
+XP2_P1 P2_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ series pair into eight row gates
+XP2_P0 P2   A0  P2_M VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ same as its stack partner
 XP2_N1 P2   A1B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP2_N0 P2   A0  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 
 * P3 = NOR(A1B, A0B)
-XP3_P1 P3_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series pair into eight row gates; settles while CLK is low
-XP3_P0 P3   A0B P3_M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as its stack partner
+XP3_P1 P3_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ series pair into eight row gates
+XP3_P0 P3   A0B P3_M VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ same as its stack partner
 XP3_N1 P3   A1B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP3_N0 P3   A0B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 .ends row_predecode

@@ -97,7 +97,6 @@ The table below lists the source folders.
 signoff/pending lists every row not met and every part not built yet, and
 CI prints it. In short, the real-number model, the March C- engine with
 its flow, the test mux, the drawn and extracted array with its layout
-fault, the logic fault and the datasheet are not built. Read-address,
-CEN and WEN setup and hold are not measured, and the corner crossings of
-architecture section 7 are run only for the write margin and the replica
-margin.
+fault, the logic fault and the datasheet are not built. Each block's
+shortest bench has been run at the crossings of the supply, temperature
+and process ranges only for the write margin and the replica margin.
