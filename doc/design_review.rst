@@ -45,7 +45,7 @@ The first review gave the findings in the table below.
        load: dummy read stacks with RWL low, and a wider active stack.
        Margin rule: DONE after a 4-sigma-slow data cell with the replica
        2 sigma fast.
-     - replica_margin rows, 40 mismatch samples at ss and sf, 1.35 V,
+     - replica_margin rows, 40 mismatch samples at ss, sf and fs, 1.35 V,
        -40 C and 125 C
    * - R3
      - At ss, 1.35 V, -40 C a kit flip-flop takes 1.1 to 1.6 ns from clock
