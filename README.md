@@ -111,13 +111,15 @@ input may arrive after the edge. CEN is judged on a write, WEN on both.
 | CEN and WEN setup        | 0.06   | 0.41  | 0.03   | 0.45  | 0.06   |
 | CEN and WEN hold         | 0.14   | 0.34  | 0.11   | 0.33  | 0.13   |
 
-The transistor-level March C- at typical (`make march-tt`, runs/march_cm_tt.log)
-read 1280 bits with no failure. It was run at commit 2f53f96, before the
-latch and predecoder were resized for setup (design notes, section 1.14).
+The transistor-level March C- at typical (`make march-tt`, outside CI)
+read 1280 bits with no failure on the design of commit 80c6717. Its output
+is kept in runs/march_cm_tt.log.
 
-Both planted faults were caught in the same CI run. A predecoder that
-takes AL2 twice in place of AL3 and AL2 fails the checkerboard at typical,
-and a dummy read stack with its gate tied high fails the standby leakage.
+Both planted faults were caught in the same CI run. An upper predecoder
+that takes AL2 on both inputs in place of AL2 and AL3 read 384 of 512
+bits correctly at typical, and dummy read stacks on the replica bitline
+with their RWL tied to VDDA in place of VSS gave 68,378 nA a bit of
+standby leakage at ff.
 
 The CI run took 59 minutes on 8 cores (3532 s for `make check`), against
 the 30 minutes that CI aims at. The whole core costs 12.1 s of one thread
