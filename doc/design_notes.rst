@@ -11,8 +11,8 @@ ikat-ninecell design notes
 ==================
 
 Each failure below was met in simulation of the schematic while the first
-transistor-level cut was designed. Figures name the bench and corner that
-showed them.
+transistor-level cut was designed. Figures come from `signoff sim` runs of
+the schematic and name the bench and corner that showed them.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -137,3 +137,30 @@ pull-ups and complements, and the enable stacks were doubled. At ss,
 1.35 V, -40 C the address setup is now 0.13 ns, the CEN and WEN setup
 0.41 ns and every hold 0.34 ns or less (setup_hold bench), and CLK to the
 far RWL 1.12 ns on the decoder bench.
+
+1.15 Power bench ended before its last read check
+-------------------------------------------------
+
+The power bench stopped at 212 ns while the read check of its last cycle
+sat at 219 ns, so the measurement failed and supply_power gave no value.
+The transient now runs to the end of the last operation (220 ns), and the
+bench gives 0.16 mW at tt on the first-cut schematic.
+
+1.16 Unselected rows loaded with the old access device
+------------------------------------------------------
+
+The equivalent load of an unselected row in the decoder bench still
+carried 32 access gates of 0.42 um after the access device had grown to
+0.64 um (section 1.3). The load is now 20.48 um, in one include shared by
+the decoder and setup and hold benches. The selected rows were real cells
+throughout, and an unselected WL is held low by its own driver, so the
+load is not on the timed path.
+
+1.17 Setup search blind to a third row
+--------------------------------------
+
+The first setup and hold search judged a write only by the two addressed
+cells and the WL of the old row. At ss a half-changed address raised the
+WL of a row that held no probed cell, and the search reported a hold of
+0.19 ns where the true figure was 0.68 ns. Every other WL and RWL must now
+stay below 10% of VDD.

@@ -127,7 +127,9 @@ The first review gave the findings in the table below.
        as undefined until the first read, and the model is not zeroed.
      - logic reset row (not built yet)
 
-A second review added the cases in the next table.
+A second review added the cases in the next table. They too were found
+by reading. The figures given for S3 come from `signoff sim` runs of the
+setup_hold bench at ss on the schematic, made while the fix was designed.
 
 .. list-table::
    :header-rows: 1

@@ -112,7 +112,7 @@ input may arrive after the edge. CEN is judged on a write, WEN on both.
 | CEN and WEN hold         | 0.14   | 0.34  | 0.11   | 0.33  | 0.13   |
 
 The transistor-level March C- at typical (`make march-tt`, outside CI)
-read 1280 bits with no failure on the design of commit 80c6717. Its output
+read 1280 bits with no failure on the schematic of commit 80c6717. Its output
 is kept in runs/march_cm_tt.log.
 
 Both planted faults were caught in the same CI run. An upper predecoder
