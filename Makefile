@@ -1,36 +1,59 @@
 # ---------------------------------------------------------------
 # Makefile: netlists, tests and sign-off of ikat-ninecell
 # ---------------------------------------------------------------
-PYTHON  ?= python3
 CONFIG  := signoff/ninecell.toml
 CORNER  ?= tt
 BENCH   ?= function
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+
+# The measurement scripts that signoff runs call python3 from PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp
 
-.PHONY: all netlists fresh test signoff check function sim march-tt clean
+# Crossings of the ranges: process:vdd:temp
+CROSSINGS := ss:1.35:125 ff:1.35:-40 ff:1.35:125 \
+             sf:1.35:-40 sf:1.35:125 sf:1.95:-40 sf:1.95:125 \
+             fs:1.35:-40 fs:1.35:125 fs:1.95:-40 fs:1.95:125 \
+             tt:1.35:27 tt:1.95:27
+CROSSING_BENCHES := snm write_margin drv leakage decoder replica_margin read_access write_time
+
+# Setup and hold outside CI: process:vdd:temp
+SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125 ff:1.95:-40
+
+.PHONY: all venv netlists fresh test signoff check function sim march-tt \
+        crossings setup-hold stuck-rwl clean
 
 all: netlists
 
+# Python environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Generated netlists and decks
-spice/array.spice: spice/array.py
+spice/array.spice: spice/array.py | venv
 	$(PYTHON) spice/array.py
 
-spice/ninecell_core.spice: spice/core.py
+spice/ninecell_core.spice: spice/core.py | venv
 	$(PYTHON) spice/core.py
 
-benches/function.sp benches/read_access.sp benches/write_time.sp benches/power.sp benches/march_cm.sp &: benches/stimulus.py
+benches/function.sp benches/read_access.sp benches/write_time.sp benches/power.sp benches/march_cm.sp &: benches/stimulus.py | venv
 	$(PYTHON) benches/stimulus.py
 
-benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.py
+benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.py | venv
 	$(PYTHON) benches/replica_column.py
 
 netlists: $(GENERATED)
 
 # Rebuild from the generators and compare with the committed copies
-fresh:
+fresh: venv
 	$(PYTHON) spice/array.py
 	$(PYTHON) spice/core.py
 	$(PYTHON) benches/stimulus.py
@@ -38,7 +61,7 @@ fresh:
 	git diff --exit-code -- $(GENERATED)
 
 # Tests
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -57,7 +80,40 @@ sim: netlists
 march-tt: netlists
 	mkdir -p runs
 	signoff sim $(CONFIG) march_cm --corner tt --out build/march-tt 2>&1 | tee runs/march_cm_tt.log
-	grep -E '^(bits_read|failures) = ' build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
+	grep -E '^(bits_read|reads_sensed|failures) = ' build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
+
+# Shortest benches at the crossings of the ranges, recorded in runs/
+crossings: netlists
+	mkdir -p runs
+	: > runs/crossings.log
+	for point in $(CROSSINGS); do \
+	    set -- $$(echo $$point | tr ':' ' '); \
+	    echo "=== $$1, $$2 V, $$3 C" | tee -a runs/crossings.log; \
+	    signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 3 -j 4 --out build/crossings/$$1_$$2_$$3 2>&1 | tee -a runs/crossings.log; \
+	done
+
+# Setup and hold at the corners that CI leaves out, recorded in runs/
+setup-hold: netlists
+	mkdir -p runs
+	mkdir -p build/setup-hold
+	for point in $(SETUP_HOLD_POINTS); do \
+	    set -- $$(echo $$point | tr ':' ' '); \
+	    ( echo "=== $$1, $$2 V, $$3 C"; \
+	      signoff sim $(CONFIG) setup_hold --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	          --out build/setup-hold/$$1_$$2_$$3 2>&1 ) > build/setup-hold/$$1_$$2_$$3.log & \
+	done; wait
+	for point in $(SETUP_HOLD_POINTS); do \
+	    cat build/setup-hold/$$(echo $$point | tr ':' '_').log; \
+	done | tee runs/setup_hold.log
+
+# Function at typical with RWL5 held low in a copy, recorded in runs/
+stuck-rwl:
+	rm -rf build/stuck-rwl
+	mkdir -p build/stuck-rwl runs
+	git archive HEAD | tar -x -C build/stuck-rwl
+	cd build/stuck-rwl && patch -p1 < tests/faults/stuck_rwl.patch && python3 spice/core.py
+	cd build/stuck-rwl && signoff sim $(CONFIG) function --corner tt --out build/function 2>&1 | tee ../../runs/stuck_rwl_tt.log
 
 clean:
 	rm -rf build

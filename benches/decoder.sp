@@ -53,6 +53,7 @@ Xdecoder al0 al1 al2 al3 we re
 * ---------------------------------------------------------------
 * Bitlines sit at VDD, as the write drivers and precharge leave them.
 * The rows are written as 5 and 10, which differ in every address bit.
+* Each cell carries its own share of the row wire.
 * Row 5
 Xrow5_0  vdd vdd wl5 vdd rwl5 q5_0  qb5_0  vdd 0 bitcell9t
 Xrow5_1  vdd vdd wl5 vdd rwl5 q5_1  qb5_1  vdd 0 bitcell9t
@@ -71,8 +72,6 @@ Xrow5_13 vdd vdd wl5 vdd rwl5 q5_13 qb5_13 vdd 0 bitcell9t
 Xrow5_14 vdd vdd wl5 vdd rwl5 q5_14 qb5_14 vdd 0 bitcell9t
 Xrow5_15 vdd vdd wl5 vdd rwl5 q5_15 qb5_15 vdd 0 bitcell9t
 Xrow5_replica vdd rwl5 vdd 0 replica9t
-Cwire_wl5  wl5  0 9.6f
-Cwire_rwl5 rwl5 0 10.2f
 
 * Row 10
 Xrow10_0  vdd vdd wl10 vdd rwl10 q10_0  qb10_0  vdd 0 bitcell9t
@@ -92,8 +91,6 @@ Xrow10_13 vdd vdd wl10 vdd rwl10 q10_13 qb10_13 vdd 0 bitcell9t
 Xrow10_14 vdd vdd wl10 vdd rwl10 q10_14 qb10_14 vdd 0 bitcell9t
 Xrow10_15 vdd vdd wl10 vdd rwl10 q10_15 qb10_15 vdd 0 bitcell9t
 Xrow10_replica vdd rwl10 vdd 0 replica9t
-Cwire_wl10  wl10  0 9.6f
-Cwire_rwl10 rwl10 0 10.2f
 
 * Checkerboard start state
 .ic v(q5_0)=0 v(qb5_0)={vdd} v(q5_1)={vdd} v(qb5_1)=0 v(q5_2)=0 v(qb5_2)={vdd} v(q5_3)={vdd} v(qb5_3)=0 v(q5_4)=0 v(qb5_4)={vdd} v(q5_5)={vdd} v(qb5_5)=0 v(q5_6)=0 v(qb5_6)={vdd} v(q5_7)={vdd} v(qb5_7)=0
@@ -149,7 +146,7 @@ let high = 0.9 * vdd_c
 
 * Storage pairs just before the first edge
 let settled = (time ge 4n) * (time le 4.5n)
-let storage_ok = 1
+let storage_pairs = 0
 set side_a = ( q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13 q5_14 q5_15
 + q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 q10_6 q10_7 q10_8 q10_9 q10_10 q10_11 q10_12 q10_13
 + q10_14 q10_15 cenl wenl al0 al1 al2 al3 )
@@ -159,15 +156,27 @@ set side_b = ( qb5_0 qb5_1 qb5_2 qb5_3 qb5_4 qb5_5 qb5_6 qb5_7 qb5_8 qb5_9 qb5_1
 + xlatch_a1.x xlatch_a2.x xlatch_a3.x )
 let pair = 1
 while pair <= 38
+  let apart = 0
   let apart = vecmin(abs(v($side_a[$&pair]) - v($side_b[$&pair])) + 10 * (1 - settled))
-  if apart < 0.8 * vdd_c
-    let storage_ok = 0
+  if apart ge 0.8 * vdd_c
+    let storage_pairs = storage_pairs + 1
   end
   let pair = pair + 1
 end
+let storage_ok = (storage_pairs eq 38)
+echo "storage_pairs = $&storage_pairs"
 echo "storage_ok = $&storage_ok"
+if storage_ok lt 1
+  echo "Error: a storage pair was missing or less than 80% of VDD apart before the first edge"
+  quit 1
+end
 
-* Clock to wordlines, the worse of rows 5 and 10
+* Clock to wordlines, the worse of rows 5 and 10. A line that never gets
+* to 50% keeps the 1 s set here, so a decode fault gives a figure.
+let rwl_row5 = 1
+let wl_row5 = 1
+let rwl_row10 = 1
+let wl_row10 = 1
 meas tran rwl_row5  trig v(clk) val=$&half rise=1 targ v(rwl5)  val=$&half rise=1
 meas tran wl_row5   trig v(clk) val=$&half rise=2 targ v(wl5)   val=$&half rise=1
 meas tran rwl_row10 trig v(clk) val=$&half rise=3 targ v(rwl10) val=$&half rise=1
@@ -218,7 +227,4 @@ end
 echo "t_rwl_ns = $&t_rwl_ns"
 echo "t_wl_ns = $&t_wl_ns"
 echo "rows_ok = $&rows_ok"
-if storage_ok = 0
-  echo "Error: a storage pair was less than 80% of VDD apart before the first edge"
-end
 .endc

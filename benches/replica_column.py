@@ -20,7 +20,7 @@ def generator(name):
     return module
 
 
-# The array's dummy count and wire loads, and the core's periphery wires
+# The array's size and dummy count, and the core's periphery wires
 ARRAY = generator("array")
 CORE = generator("core")
 
@@ -39,15 +39,20 @@ let low   = 0.1 * vdd_c
 let high  = 0.9 * vdd_c
 let last  = length(time) - 1
 
-* Storage pairs apart before and after the read
+* Storage pairs apart before and after the read, counted pair by pair.
+* Each figure is cleared first, so a missing node leaves the count short.
 let apart = 0
 let k = 0
 while k < 16
+  let start = 0
+  let end   = 0
   let start = abs(v(q{$&k})[0] - v(qb{$&k})[0]) >= 0.8 * vdd_c
   let end   = abs(v(q{$&k})[last] - v(qb{$&k})[last]) >= 0.8 * vdd_c
   let apart = apart + start + end
   let k = k + 1
 end
+let latch_start = 0
+let latch_end   = 0
 let latch_start = abs(v(xoutput.lat)[0] - v(q)[0]) >= 0.8 * vdd_c
 let latch_end   = abs(v(xoutput.lat)[last] - v(q)[last]) >= 0.8 * vdd_c
 let state_ok = (apart = 32) & latch_start & latch_end
@@ -170,11 +175,8 @@ def deck():
                   f"Cql{column:<2} ql{column:<2} 0 10f"]
     lines.append("")
 
-    lines += section("Wire loads")
-    column_load = f"{ARRAY.ROWS * ARRAY.COLUMN_LINE_FF:.1f}f"
-    lines += [f"Crbl   rbl   0 {column_load}", f"Crrbl  rrbl  0 {column_load}"]
-    lines += [f"Crwl{row:<2} rwl{row:<2} 0 {(ARRAY.ROWS + 1) * ARRAY.ROW_LINE_FF:.1f}f" for row in range(ARRAY.ROWS)]
-    lines += [f"Cwl{row:<2}  wl{row:<2}  0 {ARRAY.ROWS * ARRAY.ROW_LINE_FF:.1f}f" for row in range(ARRAY.ROWS)]
+    lines += section("Periphery wire loads")
+    lines += ["* The cells carry their own share of WL, RWL, RBL and RRBL."]
     for net in ("pch_b", "sae", "done", "re", "we", "wde", "len"):
         lines.append(f"C{net:<5} {net:<5} 0 {wire(net)}")
     lines.append("")

@@ -52,16 +52,31 @@ Xdecoder al0 al1 al2 al3 we re
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 row_decoder
 
-* Column 0 of the data, on 16 fF bitlines for the other 14 cells and wire
+* Column 0 of the data, written through its own driver; the other 14
+* cells of the column hang on its bitlines with their read bitlines high
 Xwrite dl0 wde bl blb vdd 0 write_driver
-Cbl  bl  0 16f
-Cblb blb 0 16f
+Xcolumn0  bl blb wl0  vdd rwl0  qc0  qbc0  vdd 0 bitcell9t
+Xcolumn1  bl blb wl1  vdd rwl1  qc1  qbc1  vdd 0 bitcell9t
+Xcolumn2  bl blb wl2  vdd rwl2  qc2  qbc2  vdd 0 bitcell9t
+Xcolumn3  bl blb wl3  vdd rwl3  qc3  qbc3  vdd 0 bitcell9t
+Xcolumn4  bl blb wl4  vdd rwl4  qc4  qbc4  vdd 0 bitcell9t
+Xcolumn6  bl blb wl6  vdd rwl6  qc6  qbc6  vdd 0 bitcell9t
+Xcolumn7  bl blb wl7  vdd rwl7  qc7  qbc7  vdd 0 bitcell9t
+Xcolumn8  bl blb wl8  vdd rwl8  qc8  qbc8  vdd 0 bitcell9t
+Xcolumn9  bl blb wl9  vdd rwl9  qc9  qbc9  vdd 0 bitcell9t
+Xcolumn11 bl blb wl11 vdd rwl11 qc11 qbc11 vdd 0 bitcell9t
+Xcolumn12 bl blb wl12 vdd rwl12 qc12 qbc12 vdd 0 bitcell9t
+Xcolumn13 bl blb wl13 vdd rwl13 qc13 qbc13 vdd 0 bitcell9t
+Xcolumn14 bl blb wl14 vdd rwl14 qc14 qbc14 vdd 0 bitcell9t
+Xcolumn15 bl blb wl15 vdd rwl15 qc15 qbc15 vdd 0 bitcell9t
+.ic v(qc0)={vdd} v(qbc0)=0 v(qc1)=0 v(qbc1)={vdd} v(qc2)={vdd} v(qbc2)=0 v(qc3)=0 v(qbc3)={vdd} v(qc4)={vdd} v(qbc4)=0 v(qc6)={vdd} v(qbc6)=0 v(qc7)=0 v(qbc7)={vdd}
+.ic v(qc8)={vdd} v(qbc8)=0 v(qc9)=0 v(qbc9)={vdd} v(qc11)=0 v(qbc11)={vdd} v(qc12)={vdd} v(qbc12)=0 v(qc13)=0 v(qbc13)={vdd} v(qc14)={vdd} v(qbc14)=0 v(qc15)=0 v(qbc15)={vdd}
 
 * ---------------------------------------------------------------
 * Rows 5 and 10 as in the array
 * ---------------------------------------------------------------
 * Column 0 is written. The other columns sit on bitlines held at VDD and
-* only load WL and RWL.
+* only load WL and RWL. Each cell carries its own share of the row wire.
 * Row 5
 Xrow5_0     bl  blb wl5 vdd rwl5 q5_0 qb5_0 vdd 0 bitcell9t
 Xrow5_1     vdd vdd wl5 vdd rwl5 q5_1 qb5_1 vdd 0 bitcell9t
@@ -80,8 +95,6 @@ Xrow5_13    vdd vdd wl5 vdd rwl5 q5_13 qb5_13 vdd 0 bitcell9t
 Xrow5_14    vdd vdd wl5 vdd rwl5 q5_14 qb5_14 vdd 0 bitcell9t
 Xrow5_15    vdd vdd wl5 vdd rwl5 q5_15 qb5_15 vdd 0 bitcell9t
 Xrow5_replica vdd rwl5 vdd 0 replica9t
-Cwire_wl5  wl5  0 9.6f
-Cwire_rwl5 rwl5 0 10.2f
 
 * Row 10
 Xrow10_0    bl  blb wl10 vdd rwl10 q10_0 qb10_0 vdd 0 bitcell9t
@@ -101,8 +114,6 @@ Xrow10_13   vdd vdd wl10 vdd rwl10 q10_13 qb10_13 vdd 0 bitcell9t
 Xrow10_14   vdd vdd wl10 vdd rwl10 q10_14 qb10_14 vdd 0 bitcell9t
 Xrow10_15   vdd vdd wl10 vdd rwl10 q10_15 qb10_15 vdd 0 bitcell9t
 Xrow10_replica vdd rwl10 vdd 0 replica9t
-Cwire_wl10  wl10  0 9.6f
-Cwire_rwl10 rwl10 0 10.2f
 
 * Both column-0 cells start at 1, and word 10 is written with 0
 .ic v(q5_0)={vdd} v(qb5_0)=0 v(q5_1)=0 v(qb5_1)={vdd} v(q5_2)={vdd} v(qb5_2)=0 v(q5_3)=0 v(qb5_3)={vdd} v(q5_4)={vdd} v(qb5_4)=0 v(q5_5)=0 v(qb5_5)={vdd} v(q5_6)={vdd} v(qb5_6)=0 v(q5_7)=0 v(qb5_7)={vdd}
@@ -156,14 +167,18 @@ save clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + qb5_7 qb5_8 qb5_9 qb5_10 qb5_11 qb5_12 qb5_13 qb5_14 qb5_15 qb10_0 qb10_1 qb10_2 qb10_3 qb10_4
 + qb10_5 qb10_6 qb10_7 qb10_8 qb10_9 qb10_10 qb10_11 qb10_12 qb10_13 qb10_14 qb10_15
 + xlatch_cen.x xlatch_wen.x xlatch_a0.x xlatch_a1.x xlatch_a2.x xlatch_a3.x xlatch_d0.x
++ qc0 qc1 qc2 qc3 qc4 qc6 qc7 qc8 qc9 qc11 qc12 qc13 qc14 qc15
++ qbc0 qbc1 qbc2 qbc3 qbc4 qbc6 qbc7 qbc8 qbc9 qbc11 qbc12 qbc13 qbc14 qbc15
 
 set side_a = ( q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13 q5_14
 + q5_15 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 q10_6 q10_7 q10_8 q10_9 q10_10 q10_11 q10_12 q10_13
-+ q10_14 q10_15 cenl wenl al0 al1 al2 al3 dl0 )
++ q10_14 q10_15 cenl wenl al0 al1 al2 al3 dl0
++ qc0 qc1 qc2 qc3 qc4 qc6 qc7 qc8 qc9 qc11 qc12 qc13 qc14 qc15 )
 set side_b = ( qb5_0 qb5_1 qb5_2 qb5_3 qb5_4 qb5_5 qb5_6 qb5_7 qb5_8 qb5_9 qb5_10 qb5_11 qb5_12
 + qb5_13 qb5_14 qb5_15 qb10_0 qb10_1 qb10_2 qb10_3 qb10_4 qb10_5 qb10_6 qb10_7 qb10_8 qb10_9
 + qb10_10 qb10_11 qb10_12 qb10_13 qb10_14 qb10_15 xlatch_cen.x xlatch_wen.x xlatch_a0.x
-+ xlatch_a1.x xlatch_a2.x xlatch_a3.x xlatch_d0.x )
++ xlatch_a1.x xlatch_a2.x xlatch_a3.x xlatch_d0.x
++ qbc0 qbc1 qbc2 qbc3 qbc4 qbc6 qbc7 qbc8 qbc9 qbc11 qbc12 qbc13 qbc14 qbc15 )
 
 let low = 0.1 * vdd_c
 let half = 0.5 * vdd_c
@@ -191,7 +206,7 @@ compose hold_of  values 0 1 0 1 0 1 0 1 0 1 0 1
 let result_of = vector(searches)
 let decided_of = vector(searches)
 
-let storage_ok = 1
+let storage_pairs = 0
 let search = 0
 let good = 0
 let bad = 0
@@ -296,15 +311,22 @@ while search < searches
     alter @vcen[pwl] = [ 0 $&odd_from $&t_cen $&odd_from $&t_move2 $&odd_to ]
     tran 25p 14n
 
-    * Storage pairs before any pin moves
+    * Storage pairs before any pin moves, counted pair by pair
     let settled = (time ge 2n) * (time le 2.5n)
+    let storage_pairs = 0
     let pair = 1
-    while pair <= 39
+    while pair <= 53
+      let apart = 0
       let apart = vecmin(abs(v($side_a[$&pair]) - v($side_b[$&pair])) + 10 * (1 - settled))
-      if apart < 0.8 * vdd_c
-        let storage_ok = 0
+      if apart ge 0.8 * vdd_c
+        let storage_pairs = storage_pairs + 1
       end
       let pair = pair + 1
+    end
+    if storage_pairs < 53
+      echo "storage_pairs = $&storage_pairs"
+      echo "Error: a storage pair was missing or less than 80% of VDD apart before the pins moved"
+      quit 1
     end
 
     * Wordlines other than the selected one
@@ -370,10 +392,6 @@ while search < searches
   let search = search + 1
 end
 
-echo "storage_ok = $&storage_ok"
-if storage_ok = 0
-  echo "Error: a storage pair was less than 80% of VDD apart before the pins moved"
-end
 if vecmin(decided_of) = 0
   echo "Error: a search found no correct and failing end"
 else

@@ -171,21 +171,30 @@ def tran_line(stop):
 
 
 def read_checks(operations):
-    """Counts read bits within 10% of the expected rail at the end of each read cycle."""
-    lines = ["let bits_correct = 0", "let bits_read = 0"]
+    """Counts read bits within 10% of the expected rail at the end of each read cycle.
+
+    A bit counts only in a cycle in which SAE rose above 90% of VDD, because
+    the output stage holds Q when no read takes place."""
+    lines = ["let bits_correct = 0", "let bits_read = 0", "let reads_sensed = 0"]
     for cycle, operation in enumerate(operations):
         if operation.kind != "read":
             continue
-        at = rise_ns(cycle) + SAMPLE_NS
+        start, at = rise_ns(cycle), rise_ns(cycle) + SAMPLE_NS
+        sensed = f"sae_c{cycle}"
+        lines += [f"let {sensed} = 0",
+                  f"meas tran {sensed}_peak max v(xcore.sae) from={start:.3f}n to={at:.3f}n",
+                  f"let {sensed} = ({sensed}_peak gt 0.9*vdd_c)",
+                  f"let reads_sensed = reads_sensed + {sensed}"]
         for bit in range(BITS):
             name = f"q{bit}_c{cycle}"
             expected = (operation.data >> bit) & 1
             lines.append(f"meas tran {name} find v(q{bit}) at={at:.3f}n")
             if expected:
-                lines.append(f"let bits_correct = bits_correct + ({name} gt 0.9*vdd_c)")
+                lines.append(f"let bits_correct = bits_correct + {sensed} * ({name} gt 0.9*vdd_c)")
             else:
-                lines.append(f"let bits_correct = bits_correct + ({name} lt 0.1*vdd_c)")
+                lines.append(f"let bits_correct = bits_correct + {sensed} * ({name} lt 0.1*vdd_c)")
             lines.append("let bits_read = bits_read + 1")
+    lines.append("echo \"reads_sensed = $&reads_sensed\"")
     return lines
 
 
@@ -215,7 +224,7 @@ def march_operations():
 def counting_deck(name, title, banner, operations, figure):
     lines = header(title, banner, operations, ramp=True)
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
-              "save " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+              "save v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               tran_line(stop_ns(operations)), ""]
     lines += read_checks(operations)
     lines += ["", f"echo \"bits_read = $&bits_read\""]
@@ -240,8 +249,8 @@ def march_deck():
 
 
 def void_unless(flag, reason):
-    """Makes ngspice fail, and so void the run, when a 0/1 check is not met."""
-    return [f"if {flag} lt 1", f"  echo \"Error: {reason}\"", f"  let void = {flag}_not_met", "end"]
+    """Quits ngspice with an error, and so voids the run, when a 0/1 check is not met."""
+    return [f"if {flag} lt 1", f"  echo \"Error: {reason}\"", "  quit 1", "end"]
 
 
 def split_line(row, column, name):
@@ -251,9 +260,12 @@ def split_line(row, column, name):
 
 
 def state_check(split, at_ns, expect_one, name):
-    """0/1 figure: the storage pair is apart by 80% of VDD in the expected direction."""
+    """0/1 figure: the storage pair is apart by 80% of VDD in the expected direction.
+
+    The figure is set to 0 first, so a node or measure that is missing leaves it 0."""
     sign = "" if expect_one else "-"
-    return [f"meas tran {name}_split find {split} at={at_ns}",
+    return [f"let {name} = 0",
+            f"meas tran {name}_split find {split} at={at_ns}",
             f"let {name} = ({sign}{name}_split gt 0.8*vdd_c)"]
 
 
@@ -278,14 +290,15 @@ def read_access_deck():
               + " " + " ".join(f"v({cell_node(READ_WORD, column, node)})"
                                for column in range(BITS) for node in ("q", "qb")),
               tran_line(stop_ns(operations, after=PERIOD_NS / 2 + 4)), ""]
-    lines += ["* Start state of the measured word"]
-    lines.append("let start_ok = 1")
+    lines += ["* Start state of the measured word, counted pair by pair"]
+    lines.append("let start_pairs = 0")
     for column in range(BITS):
         bit = (checkerboard(READ_WORD) >> column) & 1
         lines.append(split_line(READ_WORD, column, f"split_{column}"))
         lines += state_check(f"split_{column}", "2n", bit, f"start_{column}")
-        lines.append(f"let start_ok = start_ok * start_{column}")
-    lines += ["echo \"start_ok = $&start_ok\""]
+        lines.append(f"let start_pairs = start_pairs + start_{column}")
+    lines += [f"let start_ok = (start_pairs eq {BITS})",
+              "echo \"start_pairs = $&start_pairs\"", "echo \"start_ok = $&start_ok\""]
     lines += void_unless("start_ok", "the measured word did not start in its checkerboard state")
     lines += ["", "* Waveforms for the access measurement",
               "let clk = v(clk)"]
@@ -360,7 +373,7 @@ def power_deck():
     start = rise_ns(POWER_SKIP_CYCLES) - SETUP_NS
     stop = start + (len(operations) - POWER_SKIP_CYCLES) * PERIOD_NS
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
-              "save i(vvdd) i(vvdda) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+              "save i(vvdd) i(vvdda) v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               tran_line(stop_ns(operations)), "",
               f"* Whole cycles from cycle {POWER_SKIP_CYCLES + 1}",
               f"meas tran vdd_current avg i(vvdd) from={start:.3f}n to={stop:.3f}n",
