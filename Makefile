@@ -114,6 +114,7 @@ stuck-rwl:
 	git archive HEAD | tar -x -C build/stuck-rwl
 	cd build/stuck-rwl && patch -p1 < tests/faults/stuck_rwl.patch && python3 spice/core.py
 	cd build/stuck-rwl && signoff sim $(CONFIG) function --corner tt --out build/function 2>&1 | tee ../../runs/stuck_rwl_tt.log
+	grep -E '^(reads_sensed|bits_read|bits_correct) = ' build/stuck-rwl/build/function/spec/function/tt/run.log | tee -a runs/stuck_rwl_tt.log
 
 clean:
 	rm -rf build
