@@ -25,6 +25,10 @@ ARRAY = generator("array")
 CORE = generator("core")
 
 READ_ROW = 15
+
+# Row wire per cell left out of the rows that are not read, fF (the drawn
+# cell's own share of WL and RWL, from its extracted netlist)
+OTHER_ROW_FF = 0.6
 DUMMY_GROUP = 8
 RULE = "* " + "-" * 63
 
@@ -171,10 +175,12 @@ def deck():
     lines.append("")
 
     lines += section("Wire loads")
-    column_load = f"{ARRAY.ROWS * ARRAY.COLUMN_LINE_FF:.1f}f"
-    lines += [f"Crbl   rbl   0 {column_load}", f"Crrbl  rrbl  0 {column_load}"]
-    lines += [f"Crwl{row:<2} rwl{row:<2} 0 {(ARRAY.ROWS + 1) * ARRAY.ROW_LINE_FF:.1f}f" for row in range(ARRAY.ROWS)]
-    lines += [f"Cwl{row:<2}  wl{row:<2}  0 {ARRAY.ROWS * ARRAY.ROW_LINE_FF:.1f}f" for row in range(ARRAY.ROWS)]
+    lines += ["* The drawn cells carry their own share of RBL, RRBL and the read row's",
+              "* lines. The other rows hold one data cell and one replica each, so the",
+              "* rest of their wire stands here as an estimate; nothing is measured on them."]
+    rows = [row for row in range(ARRAY.ROWS) if row != READ_ROW]
+    lines += [f"Crwl{row:<2} rwl{row:<2} 0 {ARRAY.COLUMNS * OTHER_ROW_FF:.1f}f" for row in rows]
+    lines += [f"Cwl{row:<2}  wl{row:<2}  0 {(ARRAY.COLUMNS - 1) * OTHER_ROW_FF:.1f}f" for row in rows]
     for net in ("pch_b", "sae", "done", "re", "we", "wde", "len"):
         lines.append(f"C{net:<5} {net:<5} 0 {wire(net)}")
     lines.append("")

@@ -8,9 +8,9 @@ ROWS = 16
 COLUMNS = 16
 DUMMY_STACKS = 64
 
-# Estimated wire load per cell, fF
-ROW_LINE_FF = 0.6
-COLUMN_LINE_FF = 0.4
+# The cells are drawn (layout/array.tcl) and carry their own share of
+# every line's wire in their extracted netlists, so the array adds no
+# estimated wire loads of its own.
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "array.spice")
 
@@ -34,10 +34,6 @@ def wrap(words, indent="+ ", width=78):
         else:
             line = f"{line} {word}" if line else word
     return lines + [line]
-
-
-def capacitor(line, cells, per_cell):
-    return f"Cwire_{line:<6} {line:<6} VSS {cells * per_cell:.1f}f"
 
 
 def netlist():
@@ -64,16 +60,6 @@ def netlist():
     for k in range(DUMMY_STACKS):
         out.append(f"Xdummy_{k} RRBL VSS VDDA VSS replica9t")
 
-    # Wire loads
-    out += ["", "* Wire loads"]
-    # RWL runs on across the replica column, WL stops at the last data column
-    for r in range(ROWS):
-        out.append(capacitor(f"WL{r}", COLUMNS, ROW_LINE_FF))
-        out.append(capacitor(f"RWL{r}", COLUMNS + 1, ROW_LINE_FF))
-    for c in range(COLUMNS):
-        for line in (f"BL{c}", f"BLB{c}", f"RBL{c}"):
-            out.append(capacitor(line, ROWS, COLUMN_LINE_FF))
-    out.append(capacitor("RRBL", ROWS, COLUMN_LINE_FF))
     out += [".ends array", ""]
     return "\n".join(out)
 
