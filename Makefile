@@ -10,7 +10,9 @@ GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp
 
-.PHONY: all netlists fresh test signoff check function sim march-tt clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists layout png fresh test signoff check function sim march-tt clean
 
 all: netlists
 
@@ -29,6 +31,15 @@ benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.p
 
 netlists: $(GENERATED)
 
+# Drawn array: build/gds/bitcell9t.gds, replica9t.gds and array.gds
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null
+	test -s build/gds/bitcell9t.gds && test -s build/gds/replica9t.gds && test -s build/gds/array.gds
+
+# Small pictures of the cell and the array, committed under doc/
+png: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # Rebuild from the generators and compare with the committed copies
 fresh:
 	$(PYTHON) spice/array.py
@@ -41,8 +52,9 @@ fresh:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG) -j 7
+	signoff run signoff/array.toml -j 7
 
 check: fresh test signoff
 

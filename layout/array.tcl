@@ -354,15 +354,22 @@ proc draw_array {} {
     port VDDA m4 [expr {2.01 + 0.05}] [expr {$top - 0.8}] [expr {2.39 + 0.05}] $top
 }
 
-draw_bitcell
-draw_replica
-draw_dummy
-draw_array
-
-file mkdir build/gds
-foreach cell {bitcell9t replica9t array} {
-    load $cell
-    select top cell
-    gds write build/gds/$cell.gds
+# A failure anywhere must stop make, not leave Magic at its prompt
+if {[catch {
+    draw_bitcell
+    draw_replica
+    draw_dummy
+    draw_array
+    file mkdir build/gds
+    foreach cell {bitcell9t replica9t array} {
+        load $cell
+        select top cell
+        file delete -force build/gds/$cell.gds
+        gds write build/gds/$cell.gds
+        if {![file exists build/gds/$cell.gds]} { error "no GDS written for $cell" }
+    }
+} message]} {
+    puts stderr "array.tcl: $message"
+    exit 1
 }
 quit -noprompt
