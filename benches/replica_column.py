@@ -26,9 +26,10 @@ CORE = generator("core")
 
 READ_ROW = 15
 
-# Row wire per cell left out of the rows that are not read, fF (the drawn
-# cell's own share of WL and RWL, from its extracted netlist)
-OTHER_ROW_FF = 0.6
+# Row wire per cell left out of the rows that are not read, fF: the drawn
+# cell's share of WL and RWL in the extracted array (1.42 and 1.62 fF)
+OTHER_WL_FF = 1.4
+OTHER_RWL_FF = 1.6
 DUMMY_GROUP = 8
 RULE = "* " + "-" * 63
 
@@ -179,8 +180,8 @@ def deck():
               "* lines. The other rows hold one data cell and one replica each, so the",
               "* rest of their wire stands here as an estimate; nothing is measured on them."]
     rows = [row for row in range(ARRAY.ROWS) if row != READ_ROW]
-    lines += [f"Crwl{row:<2} rwl{row:<2} 0 {ARRAY.COLUMNS * OTHER_ROW_FF:.1f}f" for row in rows]
-    lines += [f"Cwl{row:<2}  wl{row:<2}  0 {(ARRAY.COLUMNS - 1) * OTHER_ROW_FF:.1f}f" for row in rows]
+    lines += [f"Crwl{row:<2} rwl{row:<2} 0 {(ARRAY.COLUMNS - 1) * OTHER_RWL_FF:.1f}f" for row in rows]
+    lines += [f"Cwl{row:<2}  wl{row:<2}  0 {(ARRAY.COLUMNS - 1) * OTHER_WL_FF:.1f}f" for row in rows]
     for net in ("pch_b", "sae", "done", "re", "we", "wde", "len"):
         lines.append(f"C{net:<5} {net:<5} 0 {wire(net)}")
     lines.append("")

@@ -164,3 +164,70 @@ cells and the WL of the old row. At ss a half-changed address raised the
 WL of a row that held no probed cell, and the search reported a hold of
 0.19 ns where the true figure was 0.68 ns. Every other WL and RWL must now
 stay below 10% of VDD.
+
+2. Layout failures
+==================
+
+Each failure below was met while layout/array.tcl drew the first cut of
+the bitcell, the replica stack and the assembled array. Figures come from
+`signoff run signoff/array.toml` (DRC in KLayout's deck and Magic's full
+rules, netgen LVS) and `signoff extract signoff/ninecell.toml`.
+
+2.1 Flipped rows placed by their bounding box
+---------------------------------------------
+
+The first array placed each cell with its bounding box's lower-left
+corner on the row's origin. The p-tap's implant reaches 0.125 um below
+the cell's frame, so every cell sat 15 nm off its slot and the flipped
+rows overlapped their neighbours: about 2,900 errors in Magic's rules and
+LVS found RWL0 shorted to RWL2 through the substrate. Each cell is now
+placed by its frame: the point (0, 0) of an upright cell, or (0, H) of a
+flipped one, on the slot's corner.
+
+2.2 VDDA rails of each row pair left apart
+------------------------------------------
+
+VDDA and VSS ran only across the rows, on metal1 rails that mirrored row
+pairs share. VSS was joined through the substrate taps, but the eight
+VDDA rails and their n-wells were joined by nothing, so LVS found seven
+wells of 64 pull-ups off VDDA, with the replica gates on them. Each
+bitcell now carries VDDA and VSS along the column on metal4 as well,
+stacked onto the rails at the cell's edge.
+
+2.3 Tap contacts of mirrored rows too close
+-------------------------------------------
+
+The well and substrate taps sat just inside the cell's edge, so the
+mirrored row put its own tap contact 0.09 um away (licon.2, mcon.2 at
+147 places). The taps are now centred on the edge and shared by the two
+rows, which also took the cell from 4.69 to 4.38 um in height.
+
+2.4 Metal3 landings under the minimum area
+------------------------------------------
+
+The via stacks that took BL, BLB and RBL to metal4 left metal3 landings
+of 0.37 by 0.37 um, under metal3's minimum area of 0.24 um2 (met3.6 at
+2,500 places), and there was no room to grow them between WL and RWL.
+BL and BLB now run on metal2 along the cell's edges, where nothing else
+crosses them, and the RBL landing is 0.62 by 0.40 um.
+
+2.5 Poly notch at the Q contact
+-------------------------------
+
+The contact that takes Q onto the gate line of PD_QB and PU_QB was
+0.33 um wide and 0.085 um below the 0.30 um gate of PU_QB, joined only by
+the 0.15 um line, which left a notch under the poly spacing of 0.21 um
+(poly.2). The poly between the contact and the gate is now filled 0.30 um
+wide.
+
+2.6 Leakage start check out of reach of the extracted array
+-----------------------------------------------------------
+
+The leakage bench built each storage node's name in a loop
+(v(xarray.xcell_{$&row}_{$&column}.q)). signoff renames a probe
+xarray.xcell_R_C.q to xarray.xcell_R_C_q only where the deck spells it
+out, so on the extracted array every name would have missed its node.
+The deck now names all 512 nodes in full, in the saves and in the start
+check, which counts the pairs found apart by 80% of VDD and stops the run
+unless all 256 are found; a node that is missing is never counted. The
+extracted array finds 256 of 256 in both patterns at ff, 1.95 V, 125 C.
