@@ -231,3 +231,20 @@ The deck now names all 512 nodes in full, in the saves and in the start
 check, which counts the pairs found apart by 80% of VDD and stops the run
 unless all 256 are found; a node that is missing is never counted. The
 extracted array finds 256 of 256 in both patterns at ff, 1.95 V, 125 C.
+
+2.7 Replica bitline wire from the drawn replica column (open)
+-------------------------------------------------------------
+
+The replica column holds its 80 read stacks five to a row pitch, each a
+replica9t with its own metal4 line along the column and a metal4 strap
+across the cell that joins the five. The assembled array extracts 68.6 fF
+of wire on RRBL (0.86 fF a stack) against 18.5 fF on a data RBL (1.15 fF
+a cell); the estimate had been 6.4 fF on each. Simulated from the leaf
+cells, as the core's benches do, RRBL carries 80 times the lone
+replica9t's 1.19 fF, 95 fF. With the extracted cells read_access at ss,
+1.35 V came to 5.23 ns at -40 C and 4.34 ns at 125 C, against 3.40 and
+2.77 ns on the schematic with no wire; the limit of 6 ns still holds but
+the 4 ns stretch and the 4.5 ns target do not. The dummy count was set
+for junction load alone, so it is now to be set again by the margin rule
+of architecture section 5 with the drawn wire, or the replica column
+drawn with less metal on RRBL.
