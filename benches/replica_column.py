@@ -20,16 +20,11 @@ def generator(name):
     return module
 
 
-# The array's dummy count and wire loads, and the core's periphery wires
+# The array's size and dummy count, and the core's periphery wires
 ARRAY = generator("array")
 CORE = generator("core")
 
 READ_ROW = 15
-
-# Row wire per cell left out of the rows that are not read, fF: the drawn
-# cell's share of WL and RWL in the extracted array (1.42 and 1.62 fF)
-OTHER_WL_FF = 1.4
-OTHER_RWL_FF = 1.6
 DUMMY_GROUP = 8
 RULE = "* " + "-" * 63
 
@@ -44,15 +39,20 @@ let low   = 0.1 * vdd_c
 let high  = 0.9 * vdd_c
 let last  = length(time) - 1
 
-* Storage pairs apart before and after the read
+* Storage pairs apart before and after the read, counted pair by pair.
+* Each figure is cleared first, so a missing node leaves the count short.
 let apart = 0
 let k = 0
 while k < 16
+  let start = 0
+  let end   = 0
   let start = abs(v(q{$&k})[0] - v(qb{$&k})[0]) >= 0.8 * vdd_c
   let end   = abs(v(q{$&k})[last] - v(qb{$&k})[last]) >= 0.8 * vdd_c
   let apart = apart + start + end
   let k = k + 1
 end
+let latch_start = 0
+let latch_end   = 0
 let latch_start = abs(v(xoutput.lat)[0] - v(q)[0]) >= 0.8 * vdd_c
 let latch_end   = abs(v(xoutput.lat)[last] - v(q)[last]) >= 0.8 * vdd_c
 let state_ok = (apart = 32) & latch_start & latch_end
@@ -175,13 +175,8 @@ def deck():
                   f"Cql{column:<2} ql{column:<2} 0 10f"]
     lines.append("")
 
-    lines += section("Wire loads")
-    lines += ["* The drawn cells carry their own share of RBL, RRBL and the read row's",
-              "* lines. The other rows hold one data cell and one replica each, so the",
-              "* rest of their wire stands here as an estimate; nothing is measured on them."]
-    rows = [row for row in range(ARRAY.ROWS) if row != READ_ROW]
-    lines += [f"Crwl{row:<2} rwl{row:<2} 0 {(ARRAY.COLUMNS - 1) * OTHER_RWL_FF:.1f}f" for row in rows]
-    lines += [f"Cwl{row:<2}  wl{row:<2}  0 {(ARRAY.COLUMNS - 1) * OTHER_WL_FF:.1f}f" for row in rows]
+    lines += section("Periphery wire loads")
+    lines += ["* The cells carry their own share of WL, RWL, RBL and RRBL."]
     for net in ("pch_b", "sae", "done", "re", "we", "wde", "len"):
         lines.append(f"C{net:<5} {net:<5} 0 {wire(net)}")
     lines.append("")
