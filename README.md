@@ -149,6 +149,13 @@ with the committed copies, run pytest on the measurement code, and run
 
     make check
 
+`make check` first draws the array (`make layout`: Magic runs
+layout/array.tcl and writes build/gds/bitcell9t.gds, replica9t.gds and
+array.gds), and signs off the drawn array alone with
+`signoff run signoff/array.toml` (DRC in both decks, LVS, extraction, the
+standby leakage row and the planted layout fault). `make png` redraws the
+pictures doc/bitcell9t.png, doc/replica9t.png and doc/array.png.
+
 `.ci/run` installs what these need and runs `make check`. Other make
 targets are `make sim BENCH=name CORNER=corner` for one bench at one
 corner, and `make march-tt`, the transistor-level March C- at typical,
@@ -159,6 +166,7 @@ The table below lists the source folders.
 | Folder   | Contents                                                                    |
 |----------|-----------------------------------------------------------------------------|
 | spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core |
+| layout/  | array.tcl draws the leaf cells and the array in Magic; plot.py draws their pictures |
 | benches/ | ngspice decks; stimulus.py and replica_column.py generate the whole-core and replica decks |
 | measure/ | Python measurement of butterfly, write margin, leakage and access time       |
 | tests/   | pytest tests of the measurements, their cases, and the planted faults       |
@@ -169,7 +177,7 @@ The table below lists the source folders.
 
 signoff/pending lists every row not met and every part not built yet, and
 CI prints it. In short, the real-number model, the March C- engine with
-its flow, the test mux, the drawn and extracted array with its layout
-fault, the logic fault and the datasheet are not built. Each block's
+its flow, the test mux, the reruns of the core benches on the extracted
+cells, the logic fault and the datasheet are not built. Each block's
 shortest bench has been run at the crossings of the supply, temperature
 and process ranges only for the write margin and the replica margin.
