@@ -14,6 +14,8 @@ GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 # Crossings of the ranges: process:vdd:temp
 CROSSINGS := ss:1.35:125 ff:1.35:-40 ff:1.35:125 \
              sf:1.35:-40 sf:1.35:125 sf:1.95:-40 sf:1.95:125 \
@@ -24,7 +26,7 @@ CROSSING_BENCHES := snm write_margin drv leakage decoder replica_margin read_acc
 # Setup and hold outside CI: process:vdd:temp
 SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125 ff:1.95:-40
 
-.PHONY: all venv netlists fresh test signoff check function sim march-tt \
+.PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
         crossings setup-hold stuck-rwl clean
 
 all: netlists
@@ -52,6 +54,15 @@ benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.p
 
 netlists: $(GENERATED)
 
+# Drawn array: build/gds/bitcell9t.gds, replica9t.gds and array.gds
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null
+	test -s build/gds/bitcell9t.gds && test -s build/gds/replica9t.gds && test -s build/gds/array.gds
+
+# Small pictures of the cell and the array, committed under doc/
+png: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # Rebuild from the generators and compare with the committed copies
 fresh: venv
 	$(PYTHON) spice/array.py
@@ -64,8 +75,9 @@ fresh: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG) -j 7
+	signoff run signoff/array.toml -j 7
 
 check: fresh test signoff
 
