@@ -232,19 +232,48 @@ check, which counts the pairs found apart by 80% of VDD and stops the run
 unless all 256 are found; a node that is missing is never counted. The
 extracted array finds 256 of 256 in both patterns at ff, 1.95 V, 125 C.
 
-2.7 Replica bitline wire from the drawn replica column (open)
--------------------------------------------------------------
+2.7 Replica bitline too slow with the drawn wire
+------------------------------------------------
 
-The replica column holds its 80 read stacks five to a row pitch, each a
-replica9t with its own metal4 line along the column and a metal4 strap
-across the cell that joins the five. The assembled array extracts 68.6 fF
-of wire on RRBL (0.86 fF a stack) against 18.5 fF on a data RBL (1.15 fF
-a cell); the estimate had been 6.4 fF on each. Simulated from the leaf
-cells, as the core's benches do, RRBL carries 80 times the lone
-replica9t's 1.19 fF, 95 fF. With the extracted cells read_access at ss,
-1.35 V came to 5.23 ns at -40 C and 4.34 ns at 125 C, against 3.40 and
-2.77 ns on the schematic with no wire; the limit of 6 ns still holds but
-the 4 ns stretch and the 4.5 ns target do not. The dummy count was set
-for junction load alone, so it is now to be set again by the margin rule
-of architecture section 5 with the drawn wire, or the replica column
-drawn with less metal on RRBL.
+The replica column first held its 80 read stacks five to a row pitch,
+each a replica9t with its own metal4 line along the column and a metal4
+strap across the cell that joins the five. The assembled array extracted
+68.6 fF of wire on RRBL (0.86 fF a stack) against 18.5 fF on a data RBL
+(1.15 fF a cell), where the estimate had been 6.4 fF on each. Simulated
+from the leaf cells, as the core's benches do, RRBL carries 80 times the
+lone replica9t's 1.19 fF, 95 fF. The dummy count had been set for
+junction load alone, so the replica lagged the data column by 1.4 to
+1.7 ns. The replica margin at ss, 1.35 V, -40 C was 2.02 ns (mean of 4
+samples) and read_access there came to 5.23 ns, inside the 6 ns limit
+but past the 4 ns stretch row.
+
+The dummy count was set again by the margin rule with the drawn wire.
+`signoff sim` of replica_margin on the extracted cells, 10 samples a
+point, gave the figures below (sigma over mean, limit 0.2222).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy stacks
+     - Mean at ss, -40 C
+     - Worst sigma over mean
+     - Where
+   * - 64
+     - 2022 ps
+     - 0.076
+     - ss, -40 C (4 samples)
+   * - 32
+     - 1105 ps
+     - 0.119
+     - fs, 1.35 V, -40 C
+   * - 16
+     - 612 ps
+     - 0.205
+     - fs, 1.35 V, -40 C
+
+Sixteen dummies leave no room at fs, -40 C, so the column now holds 32,
+two to a row pitch beside the active stack. A leaf cell extracted alone
+carries more RRBL wire than its share in the array (1.19 fF against about
+0.86 fF), so the benches' replica is slower than the drawn one. About 16
+fF too much on 48 stacks is worth roughly 200 ps of lag at 27 ps a stack,
+which the 32-stack margin covers with sigma over mean still near 0.16.

@@ -15,7 +15,7 @@
 
 set ROWS 16
 set COLUMNS 16
-set DUMMIES_PER_ROW 4
+set DUMMIES_PER_ROW 2
 
 # Cell frame, um
 set CW 4.50     ;# bitcell width

@@ -6,7 +6,7 @@ import os
 
 ROWS = 16
 COLUMNS = 16
-DUMMY_STACKS = 64
+DUMMY_STACKS = 32
 
 # The cells are drawn (layout/array.tcl) and carry their own share of
 # every line's wire in their extracted netlists, so the array adds no
