@@ -75,9 +75,13 @@ fresh: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations side by side: the array's checks take one core
 signoff: netlists layout
-	signoff run $(CONFIG) -j 7
-	signoff run signoff/array.toml -j 7
+	signoff run signoff/array.toml -j 1 > build/array-signoff.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) -j 7; macro=$$?; \
+	wait $$array; drawn=$$?; \
+	cat build/array-signoff.log; \
+	test $$macro -eq 0 && test $$drawn -eq 0
 
 check: fresh test signoff
 
@@ -124,7 +128,7 @@ stuck-rwl:
 	rm -rf build/stuck-rwl
 	mkdir -p build/stuck-rwl runs
 	git archive HEAD | tar -x -C build/stuck-rwl
-	cd build/stuck-rwl && patch -p1 < tests/faults/stuck_rwl.patch && python3 spice/core.py
+	cd build/stuck-rwl && patch -p1 < tests/faults/stuck_rwl.patch && python3 spice/core.py && $(MAKE) layout
 	cd build/stuck-rwl && signoff sim $(CONFIG) function --corner tt --out build/function 2>&1 | tee ../../runs/stuck_rwl_tt.log
 	grep -E '^(reads_sensed|bits_read|bits_correct) = ' build/stuck-rwl/build/function/spec/function/tt/run.log | tee -a runs/stuck_rwl_tt.log
 

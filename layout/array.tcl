@@ -1,17 +1,13 @@
 # ---------------------------------------------------------------
-# array.tcl: draws bitcell9t and replica9t from the kit's device
-# generators and assembles the 16 x 16 array with its replica column
-# by abutment.  Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl
-# Writes build/gds/bitcell9t.gds, replica9t.gds and array.gds.
-#
-# Layers: VSS and VDDA on metal1 rails at the bottom and top of each
-# cell, WL and RWL on metal3 across the cell, BL, BLB and RBL on metal4
-# along it.  li1, metal1 and metal2 carry the cell's own wiring.  Every
-# leaf cell holds its own well and substrate tap, so the array needs no
-# tap cells.  Rows are mirrored in pairs to share the rails, the taps
-# and the n-well.
+# array.tcl: 9T bitcell, replica stack and array layout
 # ---------------------------------------------------------------
+
+# Layer plan
+# VSS and VDDA run on metal1 rails across the rows and on metal4 along
+# the columns, WL and RWL on metal3, BL and BLB on metal2 and RBL on
+# metal4. Each leaf cell holds its own well and substrate tap, so the
+# array needs no tap cells. Rows are mirrored in pairs to share rails,
+# taps and n-well.
 
 set ROWS 16
 set COLUMNS 16

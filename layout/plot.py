@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------
-# plot.py: small PNGs of the drawn cells and the array, for doc/
+# plot.py: pictures of the drawn cells and array
 # ---------------------------------------------------------------
-# Run with $PYTHON_EXE (which has the klayout module) after make layout:
-#   $PYTHON_EXE layout/plot.py
-# Reads build/gds/*.gds and the kit's layer colours, writes
-# doc/bitcell9t.png, doc/replica9t.png and doc/array.png.
+# Needs the klayout module, so it runs under $PYTHON_EXE (make png).
 import os
 import sys
 
