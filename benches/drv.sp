@@ -41,6 +41,7 @@ while supply > 0.04
   alter rforce_qb = 1e12
   dc vforce_q 0 $&supply $&step
   let last = length(v(q)) - 1
+  let held = 0
   let held = (v(qb)[0] - v(q)[0] ge 0.8 * supply) & (v(q)[last] - v(qb)[last] ge 0.8 * supply)
   set forward_held = $&held
   wrdata drv_q_{$&index}.dat v(q) v(qb) v(vdda)
@@ -50,11 +51,13 @@ while supply > 0.04
   alter rforce_qb = 1e-3
   dc vforce_qb 0 $&supply $&step
   let last = length(v(q)) - 1
+  let held = 0
   let held = (v(q)[0] - v(qb)[0] ge 0.8 * supply) & (v(qb)[last] - v(q)[last] ge 0.8 * supply)
   wrdata drv_qb_{$&index}.dat v(q) v(qb) v(vdda)
 
   * Both stable states held at the full supply
   if index = 0
+    let state_ok = 0
     let state_ok = held * $forward_held
     echo "state_ok = $&state_ok"
     if state_ok < 1

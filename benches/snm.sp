@@ -35,6 +35,7 @@ let step = 0.005
 * Q forced, QB read
 dc vforce_q 0 $&vdd_c $&step
 let last = length(v(q)) - 1
+let held = 0
 let held = (v(qb)[0] - v(q)[0] ge 0.8 * vdd_c) & (v(q)[last] - v(qb)[last] ge 0.8 * vdd_c)
 set forward_held = $&held
 wrdata snm_q.dat v(q) v(qb)
@@ -44,10 +45,12 @@ alter rforce_q = 1e12
 alter rforce_qb = 1e-3
 dc vforce_qb 0 $&vdd_c $&step
 let last = length(v(q)) - 1
+let held = 0
 let held = (v(q)[0] - v(qb)[0] ge 0.8 * vdd_c) & (v(qb)[last] - v(q)[last] ge 0.8 * vdd_c)
 wrdata snm_qb.dat v(q) v(qb)
 
 * Both stable states held
+let state_ok = 0
 let state_ok = held * $forward_held
 echo "state_ok = $&state_ok"
 if state_ok < 1

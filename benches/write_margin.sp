@@ -36,6 +36,7 @@ meas tran q_first find v(q) at=1.9n
 meas tran qb_first find v(qb) at=1.9n
 meas tran q_second find v(q) at=105.9n
 meas tran qb_second find v(qb) at=105.9n
+let state_ok = 0
 let state_ok = (q_first - qb_first ge 0.8 * vdd_c) & (qb_second - q_second ge 0.8 * vdd_c)
 echo "state_ok = $&state_ok"
 if state_ok < 1
