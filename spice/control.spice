@@ -11,6 +11,19 @@ XCKB_N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=
 XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 18 um of gate: two NAND3, two AOI21, the LEN NOR3
 XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
 
+* ---------------------------------------------------------------
+* Standby header
+* ---------------------------------------------------------------
+
+* The pulse drivers below pull up from VDDH, which is cut while CENL is
+* high. Each of their outputs is low in standby and rises only in an
+* access, and CENL has settled before the clock edge.
+XSLB_P SLEEP_B CENL    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long L: off in standby; header turn-on is not timed
+XSLB_N SLEEP_B CENL    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; keeps the CENL load small
+XSLP_P SLEEP   SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the header off
+XSLP_N SLEEP   SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ header gate, about 110 fF, low in 0.3 ns at ss
+XHDR   VDDH    SLEEP   VDD VDD sky130_fd_pr__pfet_01v8 w=80.00 l=0.15 ad=23.20 as=23.20 pd=160.58 ps=160.58 $ WDE, WE or RE, SAE and PCH_B at once; off in series with the off drivers
+
 * Latched write enable complement
 XWNB_P WENLB WENL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the RD_EN stack; part of the WEN setup
 XWNB_N WENLB WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
@@ -26,7 +39,7 @@ XRDA_PC RDONEB CK    RDA_M  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 XRDA_ND RDONEB DONE  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum AOI21
 XRDA_NR RDONEB RDONE RDA_N  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum AOI21; hold path only
 XRDA_NC RDA_N  CK    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum AOI21; hold path only
-XRDI_P  RDONE  RDONEB VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
+XRDI_P  RDONE  RDONEB VDDH  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 XRDI_N  RDONE  RDONEB VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * RD_EN = not CENL and WENL and not RDONE
@@ -48,7 +61,7 @@ XRDB_NC RDB_N CK    RDB_M VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1
 XRDB_NE RDB_M RD_EN VSS   VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ same as its stack partners
 
 * RE buffer
-XRE_P RE RD_B VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 row gates, SAE and the tail, about 65 fF
+XRE_P RE RD_B VDDH VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 row gates, SAE and the tail, about 65 fF
 XRE_N RE RD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the pfet
 
 * RE tail, five inverters
@@ -66,18 +79,18 @@ XRT5_P RTAIL_B RT4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24
 XRT5_N RTAIL_B RT4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L: the tail must outlast the RWL fall
 
 * PCH_B = RD or RE tail
-XPCH_PR PCH_B RD_B    VDD   VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock path: 17 precharge gates and wire, about 40 fF
-XPCH_PT PCH_B RTAIL_B VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds PCH_B through the tail
+XPCH_PR PCH_B RD_B    VDDH  VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock path: 17 precharge gates and wire, about 40 fF
+XPCH_PT PCH_B RTAIL_B VDDH  VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds PCH_B through the tail
 XPCH_NR PCH_B RD_B    PCH_N VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ restores the precharge once the tail ends
 XPCH_NT PCH_N RTAIL_B VSS   VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ same as its stack partner
 
 * SAE = DONE and RE, DONE nearest the output
 XSAB_PD SAE_B DONE VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends SAE once RE falls
 XSAB_PR SAE_B RE   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends SAE once RE falls
-XSAB_ND SAE_B DONE SAB_N VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ DONE to SAE path into 4.5 um of driver
-XSAB_NR SAB_N RE   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ same as its stack partner
-XSAE_P  SAE   SAE_B VDD  VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 output stages and wire, about 30 fF
-XSAE_N  SAE   SAE_B VSS  VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half the pfet
+XSAB_ND SAE_B DONE SAB_N VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ DONE to SAE path into 12 um of driver
+XSAB_NR SAB_N RE   VSS   VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as its stack partner
+XSAE_P  SAE   SAE_B VDDH VDD sky130_fd_pr__pfet_01v8 w=8.00 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 output stages with their capture gates and wire, about 70 fF
+XSAE_N  SAE   SAE_B VSS  VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet
 
 * ---------------------------------------------------------------
 * Write
@@ -90,7 +103,7 @@ XWDA_PC WTDONEB CK     WDA_M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 XWDA_NT WTDONEB TIMER  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum AOI21
 XWDA_NW WTDONEB WTDONE WDA_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum AOI21; hold path only
 XWDA_NC WDA_N   CK     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum AOI21; hold path only
-XWDI_P  WTDONE  WTDONEB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
+XWDI_P  WTDONE  WTDONEB VDDH VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 XWDI_N  WTDONE  WTDONEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * WR_EN = not CENL and not WENL and not WTDONE
@@ -112,7 +125,7 @@ XWRB_NC WRB_N CK    WRB_M VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.31 as=1
 XWRB_NE WRB_M WR_EN VSS   VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ same as its stack partners
 
 * WE buffer
-XWE_P WE WR_B VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 row gates and the tail, about 60 fF
+XWE_P WE WR_B VDDH VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 row gates and the tail, about 60 fF
 XWE_N WE WR_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the pfet
 
 * WE tail, three inverters
@@ -124,8 +137,8 @@ XWT3_P WTAIL_B WT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24
 XWT3_N WTAIL_B WT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L: the tail must outlast the WL fall
 
 * WDE = WR or WE tail
-XWDE_PR WDE WR_B    VDD   VDD sky130_fd_pr__pfet_01v8 w=10.00 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ clock path: 16 write drivers and wire, about 120 fF
-XWDE_PT WDE WTAIL_B VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds WDE through the tail
+XWDE_PR WDE WR_B    VDDH  VDD sky130_fd_pr__pfet_01v8 w=10.00 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ clock path: 16 write drivers and wire, about 120 fF
+XWDE_PT WDE WTAIL_B VDDH  VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds WDE through the tail
 XWDE_NR WDE WR_B    WDE_N VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the bitlines once the tail ends
 XWDE_NT WDE_N WTAIL_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its stack partner
 
@@ -144,7 +157,7 @@ XTM3_N TIMER TM2     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.12 as=0.
 * ---------------------------------------------------------------
 
 * LEN = CK or PCH_B or WDE
-XLNB_PC LNB_1 CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three; opening the latches is not timed
+XLNB_PC LNB_1 CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three; opening the latches is not timed, so long L
 XLNB_PP LNB_2 PCH_B LNB_1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three
 XLNB_PW LEN_B WDE   LNB_2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three
 XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the latches from the clock edge; RE and WE wait for it

@@ -4,7 +4,7 @@
 .subckt write_driver D WDE BL BLB VDD VSS
 
 * Data complement
-XDB_P  DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
+XDB_P  DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long L for standby; settles while CLK is low
 XDB_N  DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; settles while CLK is low
 
 * BL = NAND(WDE, DB)
