@@ -6,9 +6,9 @@
 * ---------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------
-XCKB_P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage behind the 50 ohm pin, drives CK
+XCKB_P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L: only the falling clock edge, which is not timed
 XCKB_N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage behind the 50 ohm pin, drives CK
-XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 18 um of gate: two NAND3, two AOI21, the LEN NOR3
+XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 18 um of gate; L = 0.18 leaks a sixteenth as much, W keeps the ss drive
 XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
 
 * ---------------------------------------------------------------
@@ -163,6 +163,6 @@ XLNB_PW LEN_B WDE   LNB_2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0
 XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the latches from the clock edge; RE and WE wait for it
 XLNB_NP LEN_B PCH_B VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
 XLNB_NW LEN_B WDE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
-XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=16.00 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 22 latch clock pins, two NAND3 and wire, about 150 fF
+XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=22.00 l=0.18 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 22 latch clock pins, two NAND3 and wire, about 150 fF; L = 0.18 as for CK
 XLEN_N  LEN   LEN_B VSS   VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the latches, which is not timed
 .ends control
