@@ -18,7 +18,7 @@ XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=
 * The pulse drivers below pull up from VDDH, which is cut while CENL is
 * high. Each of their outputs is low in standby and rises only in an
 * access, and CENL has settled before the clock edge.
-XSLB_P SLEEP_B CENL    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long L: off in standby; header turn-on is not timed
+XSLB_P SLEEP_B CENL    VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ off in standby; L = 0.18, since the header turn-on is part of the CEN setup
 XSLB_N SLEEP_B CENL    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; keeps the CENL load small
 XSLP_P SLEEP   SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the header off
 XSLP_N SLEEP   SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=5.00 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ header gate, about 110 fF, low in 0.3 ns at ss

@@ -8,32 +8,32 @@
 .subckt row_predecode A0 A1 P0 P1 P2 P3 VDD VSS
 
 * Complements
-XA0B_P A0B A0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ long L: off half the time in standby
+XA0B_P A0B A0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ two NOR inputs; L = 0.18 for standby, W keeps the drive
 XA0B_N A0B A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
-XA1B_P A1B A1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ long L: off half the time in standby
+XA1B_P A1B A1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ two NOR inputs; L = 0.18 for standby, W keeps the drive
 XA1B_N A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
 
 * P0 = NOR(A1, A0)
-XP0_P1 P0_M A1 VDD  VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ series pair into eight row gates, about 60 fF; long L for standby
-XP0_P0 P0   A0 P0_M VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ same as its stack partner
+XP0_P1 P0_M A1 VDD  VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ series pair into eight row gates, about 60 fF; sets the address setup
+XP0_P0 P0   A0 P0_M VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ same as its stack partner
 XP0_N1 P0   A1 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP0_N0 P0   A0 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 
 * P1 = NOR(A1, A0B)
-XP1_P1 P1_M A1  VDD  VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ series pair into eight row gates
-XP1_P0 P1   A0B P1_M VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ same as its stack partner
+XP1_P1 P1_M A1  VDD  VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ series pair into eight row gates
+XP1_P0 P1   A0B P1_M VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ same as its stack partner
 XP1_N1 P1   A1  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP1_N0 P1   A0B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 
 * P2 = NOR(A1B, A0)
-XP2_P1 P2_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ series pair into eight row gates
-XP2_P0 P2   A0  P2_M VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ same as its stack partner
+XP2_P1 P2_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ series pair into eight row gates
+XP2_P0 P2   A0  P2_M VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ same as its stack partner
 XP2_N1 P2   A1B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP2_N0 P2   A0  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 
 * P3 = NOR(A1B, A0B)
-XP3_P1 P3_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ series pair into eight row gates
-XP3_P0 P3   A0B P3_M VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.30 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ same as its stack partner
+XP3_P1 P3_M A1B VDD  VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ series pair into eight row gates
+XP3_P0 P3   A0B P3_M VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.46 as=1.46 pd=10.10 ps=10.10 $ same as its stack partner
 XP3_N1 P3   A1B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 XP3_N0 P3   A0B VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; parallel pull-down
 .ends row_predecode
@@ -88,16 +88,16 @@ XPRE_LOW  AL0 AL1 PL0 PL1 PL2 PL3 VDD VSS row_predecode
 XPRE_HIGH AL2 AL3 PH0 PH1 PH2 PH3 VDD VSS row_predecode
 
 * Rows
-XROW0  PL0 PH0 WE RE WL0  RWL0 VRWL VDD VSS row_driver
-XROW1  PL1 PH0 WE RE WL1  RWL1 VRWL VDD VSS row_driver
-XROW2  PL2 PH0 WE RE WL2  RWL2 VRWL VDD VSS row_driver
-XROW3  PL3 PH0 WE RE WL3  RWL3 VRWL VDD VSS row_driver
-XROW4  PL0 PH1 WE RE WL4  RWL4 VRWL VDD VSS row_driver
-XROW5  PL1 PH1 WE RE WL5  RWL5 VRWL VDD VSS row_driver
-XROW6  PL2 PH1 WE RE WL6  RWL6 VRWL VDD VSS row_driver
-XROW7  PL3 PH1 WE RE WL7  RWL7 VRWL VDD VSS row_driver
-XROW8  PL0 PH2 WE RE WL8  RWL8 VRWL VDD VSS row_driver
-XROW9  PL1 PH2 WE RE WL9  RWL9 VRWL VDD VSS row_driver
+XROW0  PL0 PH0 WE RE WL0  RWL0  VRWL VDD VSS row_driver
+XROW1  PL1 PH0 WE RE WL1  RWL1  VRWL VDD VSS row_driver
+XROW2  PL2 PH0 WE RE WL2  RWL2  VRWL VDD VSS row_driver
+XROW3  PL3 PH0 WE RE WL3  RWL3  VRWL VDD VSS row_driver
+XROW4  PL0 PH1 WE RE WL4  RWL4  VRWL VDD VSS row_driver
+XROW5  PL1 PH1 WE RE WL5  RWL5  VRWL VDD VSS row_driver
+XROW6  PL2 PH1 WE RE WL6  RWL6  VRWL VDD VSS row_driver
+XROW7  PL3 PH1 WE RE WL7  RWL7  VRWL VDD VSS row_driver
+XROW8  PL0 PH2 WE RE WL8  RWL8  VRWL VDD VSS row_driver
+XROW9  PL1 PH2 WE RE WL9  RWL9  VRWL VDD VSS row_driver
 XROW10 PL2 PH2 WE RE WL10 RWL10 VRWL VDD VSS row_driver
 XROW11 PL3 PH2 WE RE WL11 RWL11 VRWL VDD VSS row_driver
 XROW12 PL0 PH3 WE RE WL12 RWL12 VRWL VDD VSS row_driver
