@@ -165,6 +165,111 @@ WL of a row that held no probed cell, and the search reported a hold of
 0.19 ns where the true figure was 0.68 ns. Every other WL and RWL must now
 stay below 10% of VDD.
 
+1.18 Periphery standby current hundreds of times the array's
+------------------------------------------------------------
+
+With CEN high and CLK stopped, the standby bench drew 45.3 uA at ff,
+1.95 V, 125 C with CLK low and 44.0 uA with CLK high, against 0.07 uA for
+the array on VDDA. Every pfet of L = 0.15 that sat off across VDD leaked
+about 195 nA per um there. The largest share was the 112 um of WL and RWL
+driver pull-ups. The current was cut block by block. The control's RE,
+PCH_B, SAE, WE and WDE drivers now pull up from a rail whose header is
+held off by CENL. The RWL drivers share a header that RE turns on, and
+each sense pfet has its own header that PCH_B turns on. The WL drivers,
+the data complement of the write driver, the output pin driver and the
+hold devices take L = 0.30, at which the off current is under 0.1 nA per
+um. The latch and predecoder pull-ups take L = 0.18 (section 1.21).
+
+The table gives the current of each block at ff, 1.95 V, 125 C, CLK low,
+from the standby bench with each kind of block fed from its own supply
+source (a copy of the deck kept out of the project). The present figures
+are those of the design after section 1.21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Block
+     - First cut (uA)
+     - Now (uA)
+   * - row_decoder
+     - 19.36
+     - 0.37
+   * - control
+     - 8.38
+     - 0.99
+   * - output_stage, 16
+     - 6.86
+     - 0.20
+   * - input_latch, 22
+     - 4.74
+     - 0.27
+   * - read_sense, 17
+     - 4.70
+     - 0.66
+   * - write_driver, 16
+     - 1.15
+     - 0.09
+   * - array with replica column
+     - 0.07
+     - 0.07
+   * - whole core
+     - 45.27
+     - 2.66
+
+1.19 Long-channel headers slowed the read by 1.4 ns
+---------------------------------------------------
+
+The first headers were long-channel devices (30 um in the control,
+12 um over the RWL drivers and 6 um on each sense pfet, all at L = 0.30),
+and the SAE enable inverter and the pin driver of the output stage were
+given L = 0.30 as well. Read access at ss, 1.35 V, -40 C went from
+3.54 ns to 4.97 ns. A run of the same deck that timed each stage showed
+RE 0.17 ns late, the RWL 0.2 ns later again, DONE to SAE 0.19 ns slower
+and SAE to a rising Q 0.52 ns slower. The headers are now L = 0.15
+devices of 4 to 8 times the width of what they feed (80 um in the
+control, 32 um over the RWL drivers, 8 um on each sense pfet). An off
+header in series with off drivers settles where the drivers see a
+reverse gate bias, so each block still leaks well under 1 uA. The output
+stage now captures straight from SAE, which drops its local enable
+inverter, and the SAE driver grew to 8 um. Read access came back to
+3.87 ns at ss, 1.35 V, -40 C.
+
+1.20 Clock and LEN drivers cannot sleep
+---------------------------------------
+
+After the headers the control still drew 4.2 uA of the macro's 5.7 uA,
+most of it in the 16 um LEN driver and the 4 um CK driver, which sit off
+while CLK is low. Neither can take a CENL header. With CLK stopped high
+the latches would then stay open, and CEN falling later in the high
+phase would close them and start an access with no clock edge. Both
+drivers now use L = 0.18 with the width raised by half. At ff, 1.95 V,
+125 C a pfet of L = 0.18 leaks 12 nA per um against 195 nA per um at
+L = 0.15, and at ss, 1.35 V, -40 C it gives 35% less current, which the
+wider device makes up. The first clock stage, whose pull-up serves only
+the falling edge, takes L = 0.30. The macro drew 2.46 uA with CLK low
+and 1.80 uA with CLK high at ff, 1.95 V, 125 C, and read access was
+3.93 ns at ss, 1.35 V, -40 C.
+
+1.21 Long channels on the input path lost the setup
+---------------------------------------------------
+
+The latch input and output pull-ups, the predecoder pull-ups and the
+first stage of the header enable were first given L = 0.30, on the
+reasoning that they settle before the clock edge. Single-device
+operating points at ss, 1.35 V, -40 C gave a pfet of L = 0.30 only 14 uA
+per um against 48 uA per um at L = 0.15, far less than the half that had
+been assumed. At sf, 1.35 V, -40 C the setup_hold bench gave an address
+setup of 2.09 ns and a CEN and WEN setup of 0.98 ns, against 0.5 ns,
+while function still read 512 of 512 at tt. These devices now use
+L = 0.18 with 1.5 times the width, which leaks 12 nA per um at ff,
+1.95 V, 125 C and keeps the slow-corner drive. At sf, 1.35 V, -40 C the
+address setup is now 0.17 ns, the CEN and WEN setup 0.39 ns and every
+hold 0.38 ns or less. The macro draws 2.66 uA with CLK low and 1.96 uA
+with CLK high at ff, 1.95 V, 125 C.
+
+2. Layout failures
+==================
 
 Each failure below was met while layout/array.tcl drew the first cut of
 the bitcell, the replica stack and the assembled array. Figures come from
@@ -275,109 +380,3 @@ carries more RRBL wire than its share in the array (1.19 fF against about
 0.86 fF), so the benches' replica is slower than the drawn one. About 16
 fF too much on 48 stacks is worth roughly 200 ps of lag at 27 ps a stack,
 which the 32-stack margin covers with sigma over mean still near 0.16.
-=======
-1.18 Periphery standby current hundreds of times the array's
-------------------------------------------------------------
-
-With CEN high and CLK stopped, the standby bench drew 45.3 uA at ff,
-1.95 V, 125 C with CLK low and 44.0 uA with CLK high, against 0.07 uA for
-the array on VDDA. Every pfet of L = 0.15 that sat off across VDD leaked
-about 195 nA per um there. The largest share was the 112 um of WL and RWL
-driver pull-ups. The current was cut block by block. The control's RE,
-PCH_B, SAE, WE and WDE drivers now pull up from a rail whose header is
-held off by CENL. The RWL drivers share a header that RE turns on, and
-each sense pfet has its own header that PCH_B turns on. The WL drivers,
-the data complement of the write driver, the output pin driver and the
-hold devices take L = 0.30, at which the off current is under 0.1 nA per
-um. The latch and predecoder pull-ups take L = 0.18 (section 1.21).
-
-The table gives the current of each block at ff, 1.95 V, 125 C, CLK low,
-from the standby bench with each kind of block fed from its own supply
-source (a copy of the deck kept out of the project). The present figures
-are those of the design after section 1.21.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20
-
-   * - Block
-     - First cut (uA)
-     - Now (uA)
-   * - row_decoder
-     - 19.36
-     - 0.37
-   * - control
-     - 8.38
-     - 0.99
-   * - output_stage, 16
-     - 6.86
-     - 0.20
-   * - input_latch, 22
-     - 4.74
-     - 0.27
-   * - read_sense, 17
-     - 4.70
-     - 0.66
-   * - write_driver, 16
-     - 1.15
-     - 0.09
-   * - array with replica column
-     - 0.07
-     - 0.07
-   * - whole core
-     - 45.27
-     - 2.66
-
-1.19 Long-channel headers slowed the read by 1.4 ns
----------------------------------------------------
-
-The first headers were long-channel devices (30 um in the control,
-12 um over the RWL drivers and 6 um on each sense pfet, all at L = 0.30),
-and the SAE enable inverter and the pin driver of the output stage were
-given L = 0.30 as well. Read access at ss, 1.35 V, -40 C went from
-3.54 ns to 4.97 ns. A run of the same deck that timed each stage showed
-RE 0.17 ns late, the RWL 0.2 ns later again, DONE to SAE 0.19 ns slower
-and SAE to a rising Q 0.52 ns slower. The headers are now L = 0.15
-devices of 4 to 8 times the width of what they feed (80 um in the
-control, 32 um over the RWL drivers, 8 um on each sense pfet). An off
-header in series with off drivers settles where the drivers see a
-reverse gate bias, so each block still leaks well under 1 uA. The output
-stage now captures straight from SAE, which drops its local enable
-inverter, and the SAE driver grew to 8 um. Read access came back to
-3.87 ns at ss, 1.35 V, -40 C.
-
-1.20 Clock and LEN drivers cannot sleep
----------------------------------------
-
-After the headers the control still drew 4.2 uA of the macro's 5.7 uA,
-most of it in the 16 um LEN driver and the 4 um CK driver, which sit off
-while CLK is low. Neither can take a CENL header. With CLK stopped high
-the latches would then stay open, and CEN falling later in the high
-phase would close them and start an access with no clock edge. Both
-drivers now use L = 0.18 with the width raised by half. At ff, 1.95 V,
-125 C a pfet of L = 0.18 leaks 12 nA per um against 195 nA per um at
-L = 0.15, and at ss, 1.35 V, -40 C it gives 35% less current, which the
-wider device makes up. The first clock stage, whose pull-up serves only
-the falling edge, takes L = 0.30. The macro drew 2.46 uA with CLK low
-and 1.80 uA with CLK high at ff, 1.95 V, 125 C, and read access was
-3.93 ns at ss, 1.35 V, -40 C.
-
-1.21 Long channels on the input path lost the setup
----------------------------------------------------
-
-The latch input and output pull-ups, the predecoder pull-ups and the
-first stage of the header enable were first given L = 0.30, on the
-reasoning that they settle before the clock edge. Single-device
-operating points at ss, 1.35 V, -40 C gave a pfet of L = 0.30 only 14 uA
-per um against 48 uA per um at L = 0.15, far less than the half that had
-been assumed. At sf, 1.35 V, -40 C the setup_hold bench gave an address
-setup of 2.09 ns and a CEN and WEN setup of 0.98 ns, against 0.5 ns,
-while function still read 512 of 512 at tt. These devices now use
-L = 0.18 with 1.5 times the width, which leaks 12 nA per um at ff,
-1.95 V, 125 C and keeps the slow-corner drive. At sf, 1.35 V, -40 C the
-address setup is now 0.17 ns, the CEN and WEN setup 0.39 ns and every
-hold 0.38 ns or less. The macro draws 2.66 uA with CLK low and 1.96 uA
-with CLK high at ff, 1.95 V, 125 C.
-
-2. Layout failures
-===========
