@@ -268,6 +268,27 @@ address setup is now 0.17 ns, the CEN and WEN setup 0.39 ns and every
 hold 0.38 ns or less. The macro draws 2.66 uA with CLK low and 1.96 uA
 with CLK high at ff, 1.95 V, 125 C.
 
+1.22 Row lines heavier once drawn
+--------------------------------
+
+With the extracted cells RWL carries 27.5 fF of drawn wire (1.62 fF a
+cell) where 10 fF had been estimated, and the decoder bench gave 1.368 ns
+from CLK to the selected RWL at ss, 1.35 V, -40 C against the 1.4 ns row.
+The RWL driver pull-up is now 6 um, the RWL rail header 48 um and the
+nfet of its gate inverter 6 um, which gives 1.331 ns there.
+
+1.23 Long-channel pin driver slowed the read
+--------------------------------------------
+
+The output pin driver's pull-up had taken L = 0.30 for standby. On the
+extracted cells SAE to Q became 0.75 to 0.78 ns at ss, 1.35 V, -40 C on
+the replica-margin bench, where it had been 0.57 to 0.63 ns, and
+read_access there came to 4.87 ns. At 4.2 um and L = 0.18 the pull-up
+gives 4.25 ns and adds about 50 nA of off current a stage at ff, 1.95 V,
+125 C, where the macro now draws 2.78 uA with CLK low. Q falling was then
+the last edge of both measured reads, but a 2 um pull-down gave 4.249 ns
+and was not kept.
+
 2. Layout failures
 ==================
 

@@ -16,7 +16,7 @@ XCP_N2 LAT  SAE  CP_N VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 
 XCP_N1 CP_N SOB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ same as its stack partner
 
 * Pin driver
-XQ_P   Q    LAT  VDD  VDD sky130_fd_pr__pfet_01v8 w=3.50 l=0.30 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 10 fF pin load to 90% in the output budget; long L, since it is off whenever Q is low
+XQ_P   Q    LAT  VDD  VDD sky130_fd_pr__pfet_01v8 w=4.20 l=0.18 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 10 fF pin load to 90% in the output budget; L = 0.18 holds its off current to about 50 nA at ff, 125 C
 XQ_N   Q    LAT  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 
 * Hold from Q, on while SAE is low

@@ -64,7 +64,7 @@ XRG_NL RG_1 PL RG_2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd
 XRG_NH RG_2 PH VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ same as its stack partners
 
 * RWL driver, from the gated rail
-XRWL_P RWL RWLB VRWL VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 stack gates, the replica stack and 10 fF of wire, about 50 fF
+XRWL_P RWL RWLB VRWL VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 stack gates, the replica stack and 27 fF of drawn wire, about 65 fF
 XRWL_N RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RWL must fall well inside the RE tail
 .ends row_driver
 
@@ -80,8 +80,8 @@ XRWL_N RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd
 * The rail sags between reads at the hot corners. REB turns the header
 * on in the same gate delay as the row NAND turns the driver on.
 XREB_P REB  RE  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ turns the header off, not timed
-XREB_N REB  RE  VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header gate, about 45 fF, low within one row gate delay
-XHDR   VRWL REB VDD VDD sky130_fd_pr__pfet_01v8 w=32.00 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one RWL driver at a time, eight times its W; off in series with the off drivers
+XREB_N REB  RE  VSS VSS sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ header gate, about 70 fF, low within one row gate delay
+XHDR   VRWL REB VDD VDD sky130_fd_pr__pfet_01v8 w=48.00 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one RWL driver at a time, eight times its W; off in series with the off drivers
 
 * Predecoders
 XPRE_LOW  AL0 AL1 PL0 PL1 PL2 PL3 VDD VSS row_predecode
