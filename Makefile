@@ -21,7 +21,8 @@ CROSSINGS := ss:1.35:125 ff:1.35:-40 ff:1.35:125 \
              sf:1.35:-40 sf:1.35:125 sf:1.95:-40 sf:1.95:125 \
              fs:1.35:-40 fs:1.35:125 fs:1.95:-40 fs:1.95:125 \
              tt:1.35:27 tt:1.95:27
-CROSSING_BENCHES := snm write_margin drv leakage decoder replica_margin read_access write_time
+CROSSING_SAMPLED := snm write_margin drv replica_margin
+CROSSING_NOMINAL := leakage decoder read_access write_time
 
 # Setup and hold outside CI: process:vdd:temp
 SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125 ff:1.95:-40
@@ -75,13 +76,12 @@ fresh: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations side by side: the array's checks take one core
+# The array's configuration takes under a minute and runs first: a
+# whole-core run holds about 2.9 GB and the array's leakage run 1.9 GB,
+# so seven core lanes beside it would outgrow the 24 GB machine.
 signoff: netlists layout
-	signoff run signoff/array.toml -j 1 > build/array-signoff.log 2>&1 & array=$$!; \
-	signoff run $(CONFIG) -j 7; macro=$$?; \
-	wait $$array; drawn=$$?; \
-	cat build/array-signoff.log; \
-	test $$macro -eq 0 && test $$drawn -eq 0
+	signoff run signoff/array.toml -j 2
+	signoff run $(CONFIG) -j 7
 
 check: fresh test signoff
 
@@ -99,18 +99,21 @@ march-tt: netlists
 	grep -E '^(bits_read|reads_sensed|failures) = ' build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
 
 # Shortest benches at the crossings of the ranges, recorded in runs/
-crossings: netlists
-	mkdir -p runs
-	: > runs/crossings.log
+crossings: netlists layout
+	mkdir -p runs build/crossings
+	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I POINT sh -c '\
+	    set -- $$(echo POINT | tr ":" " "); \
+	    ( echo "=== $$1, $$2 V, $$3 C"; \
+	      signoff sim $(CONFIG) $(CROSSING_SAMPLED) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	          --samples 3 -j 2 --out build/crossings/$$1_$$2_$$3/sampled 2>&1; \
+	      signoff sim $(CONFIG) $(CROSSING_NOMINAL) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	          --samples 0 -j 2 --out build/crossings/$$1_$$2_$$3/nominal 2>&1 ) > build/crossings/$$1_$$2_$$3.log'
 	for point in $(CROSSINGS); do \
-	    set -- $$(echo $$point | tr ':' ' '); \
-	    echo "=== $$1, $$2 V, $$3 C" | tee -a runs/crossings.log; \
-	    signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	        --samples 3 -j 4 --out build/crossings/$$1_$$2_$$3 2>&1 | tee -a runs/crossings.log; \
-	done
+	    cat build/crossings/$$(echo $$point | tr ':' '_').log; \
+	done | tee runs/crossings.log
 
 # Setup and hold at the corners that CI leaves out, recorded in runs/
-setup-hold: netlists
+setup-hold: netlists layout
 	mkdir -p runs
 	mkdir -p build/setup-hold
 	for point in $(SETUP_HOLD_POINTS); do \

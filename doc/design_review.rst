@@ -168,9 +168,11 @@ setup_hold bench at ss on the schematic, made while the fix was designed.
        was 0.69 ns. LEN is now driven harder, RE and WE wait for it, and
        the latch, predecoder and enable gates are faster. Setup and hold
        of the address (read and write), data, WEN (read and write) and
-       CEN (write) are measured at every corner, each at most 0.5 ns. The
-       datasheet, the model and the flow's constraints on the mux outputs
-       are to carry them (listed with those parts).
+       CEN (write) are each at most 0.5 ns. CI runs the searches at ss
+       and sf, where every figure is worst, and make setup-hold records
+       tt, ff, fs and ff at 1.95 V, -40 C. The datasheet, the model and
+       the flow's constraints on the mux outputs are to carry them (listed
+       with those parts).
      - setup_address, hold_address, setup_data, hold_data, setup_control
        and hold_control rows
    * - S4
@@ -181,3 +183,93 @@ setup_hold bench at ss on the schematic, made while the fix was designed.
      - The replica margin rows hold the mean at least 0 and sigma over
        mean at most 0.2222, which is the mean minus 4.5 sigma at least 0.
      - replica_margin rows
+
+A review of the first landing and of the revised plan added the cases in
+the next table. The first was found by two operating points simulated at
+ff, 1.95 V, 125 C, the others by reading. The last column names the row
+or recorded run that now covers each, with its figure where there is one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - With CEN high and CLK stopped, every off pfet of L = 0.15 across
+       VDD leaks 140 to 257 nA per um at ff, 1.95 V, 125 C. The macro
+       drew 45 uA (the row decoder 19 uA) against 0.07 uA for the array,
+       while the array's own leakage row passed.
+     - major
+     - A macro standby row holds the current from VDD and VDDA, CLK
+       stopped low, at ff to 50 nA a bit (12.8 uA), with the CLK-high
+       figure and both tt figures printed beside it. The budget was spent
+       block by block (design notes 1.18 to 1.21 and 1.23).
+     - macro_standby row: 2.78 uA with CLK low and 2.06 uA with CLK high
+       at ff, 0.41 and 0.27 uA at tt
+   * - R13
+     - The output stage holds Q when SAE never fires, so a read that does
+       not happen returns the previous word and can still count as
+       correct.
+     - major
+     - A read's bits count only in a cycle in which SAE rose above 90% of
+       VDD, in the function, March C- and power decks.
+     - make stuck-rwl: with RWL5 held low in a copy, function at tt read
+       480 of 512 bits, SAE seen in 30 of 32 reads (runs/stuck_rwl_tt.log)
+   * - R14
+     - The replica-margin, decoder and setup benches built their own rows
+       and columns with estimated wire, so a drawn array would never
+       reach the rows that they measure.
+     - major
+     - Every measured row and column is built from bitcell9t and
+       replica9t instances, which carry their own extracted wire. Lumped
+       loads stand only on rows that nothing measures.
+     - replica_margin, decoder and setup_hold rows on extracted cells
+   * - R15
+     - Start checks that multiply in each cell's check, or that print a
+       failed check and go on, pass when a probed node is missing.
+     - minor
+     - Each check clears its figure first, counts the storage pairs found
+       apart and quits with an error unless the count is complete.
+     - every core bench; a misnamed node in the leakage bench voided the
+       run with 255 of 256 pairs
+   * - R16
+     - A drawn column inside the array inside the core cannot be probed
+       by the benches once extracted, so every start check would void.
+     - major
+     - The drawn leaf cells are bitcell9t and replica9t, whose Q and QB
+       are ports. The array stays a schematic level that names each
+       storage net after its cell.
+     - read_access, write_time and function rows on extracted cells
+   * - R17
+     - A long channel on every pfet that is off in standby adds gate load
+       to every read stage and loses the stretch row.
+     - major
+     - Groups that switch in every access sit behind shared headers (the
+       control's drivers behind a CENL-gated rail, the RWL drivers behind
+       a rail that RE turns on, each sense pfet behind one that PCH_B
+       turns on). Long or 0.18 um channels stand only off the read path
+       or where the width was raised to keep the drive.
+     - read_access at every corner: 4.25 ns at ss, 1.35 V, -40 C on
+       extracted cells, so the 4 ns stretch row is missed there
+   * - R18
+     - Setup and hold at the macro's pins include the test mux, and the
+       flow's fast corner has no measured core figure.
+     - minor
+     - setup_hold runs at ff, 1.95 V, -40 C with make setup-hold. The mux
+       ahead of the latches and the flow's constraints come with the
+       logic (listed in signoff/pending).
+     - make setup-hold (runs/setup_hold.log)
+   * - R19
+     - With extraction and every row, CI would take 55 minutes or more on
+       7 lanes, and a fault that reran the function bench would pass the
+       120-minute limit.
+     - major
+     - The predecoder fault is aimed at decoder_rows. The setup and hold
+       searches run in CI at ss and sf only. The array's configuration
+       runs beside the macro's on its own core.
+     - the CI wall time recorded in the README
+
