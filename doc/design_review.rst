@@ -270,6 +270,7 @@ or recorded run that now covers each, with its figure where there is one.
      - major
      - The predecoder fault is aimed at decoder_rows. The setup and hold
        searches run in CI at ss and sf only. The array's configuration
-       runs beside the macro's on its own core.
+       takes under a minute and runs ahead of the macro's, which keeps
+       seven lanes, since a whole-core run holds about 2.9 GB.
      - the CI wall time recorded in the README
 
