@@ -24,11 +24,13 @@ CROSSINGS := ss:1.35:125 ff:1.35:-40 ff:1.35:125 \
 CROSSING_SAMPLED := snm write_margin drv replica_margin
 CROSSING_NOMINAL := leakage decoder read_access write_time
 
-# Setup and hold outside CI: process:vdd:temp
-SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125 ff:1.95:-40
+# Setup and hold outside CI: process:vdd:temp. The flow's fast corner,
+# ff at 1.95 V and -40 C, has a target of its own: each of its 120
+# operating points needs true gmin stepping there, about 1.3 minutes each.
+SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125
 
 .PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
-        crossings setup-hold stuck-rwl clean
+        crossings setup-hold setup-hold-fast-cold stuck-rwl clean
 
 all: netlists
 
@@ -125,6 +127,11 @@ setup-hold: netlists layout
 	for point in $(SETUP_HOLD_POINTS); do \
 	    cat build/setup-hold/$$(echo $$point | tr ':' '_').log; \
 	done | tee runs/setup_hold.log
+
+setup-hold-fast-cold: netlists layout
+	mkdir -p runs
+	signoff sim $(CONFIG) setup_hold --corner ff --at vdd=1.95 --at temp=-40 \
+	    --out build/setup-hold/ff_1.95_-40 2>&1 | tee runs/setup_hold_fast_cold.log
 
 # Function at typical with RWL5 held low in a copy, recorded in runs/
 stuck-rwl:

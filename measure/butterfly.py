@@ -13,7 +13,7 @@ from measure.datafile import DataError, load, run, run_folder
 OPEN_SIDE_V = 1e-3
 
 # Curves that end within this of each other meet at the end of the sweep.
-MEET_V = 1e-6
+MEET_V = 1e-4
 
 CURVE = ("v(q)", "v(qb)")
 SUPPLY = "v(vdda)"

@@ -135,3 +135,16 @@ def test_post_prints_drv(tmp_path):
     result = post(tmp_path, "drv")
     assert result.returncode == 1
     assert "drv_qb_1.dat" in result.stderr
+
+
+
+def test_lobes_close_where_the_solver_ends_differ_by_microvolts():
+    """One supply step (0.875 V) of the retention bench at ff, 1.35 V, -40 C.
+
+    Its two sweeps end 1.5 uV apart after interpolation, and the cell is
+    symmetric without mismatch, so both lobes hold the same square."""
+    first = load(os.path.join(CASES, "retention_step_q.dat"), ["v(q)", "v(qb)"])
+    second = load(os.path.join(CASES, "retention_step_qb.dat"), ["v(q)", "v(qb)"])
+    low, high = butterfly.lobe_sides((first["v(q)"], first["v(qb)"]), (second["v(q)"], second["v(qb)"]))
+    assert low == pytest.approx(0.329, abs=0.002)
+    assert high == pytest.approx(low, abs=0.001)
