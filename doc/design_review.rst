@@ -187,7 +187,9 @@ setup_hold bench at ss on the schematic, made while the fix was designed.
 A review of the first landing and of the revised plan added the cases in
 the next table. The first was found by two operating points simulated at
 ff, 1.95 V, 125 C, the others by reading. The last column names the row
-or recorded run that now covers each, with its figure where there is one.
+or recorded run that now covers each. Its figures come from the CI run of
+commit a624cae, with bitcell9t and replica9t extracted, unless a recorded
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +236,9 @@ or recorded run that now covers each, with its figure where there is one.
      - minor
      - Each check clears its figure first, counts the storage pairs found
        apart and quits with an error unless the count is complete.
-     - every core bench; a misnamed node in the leakage bench voided the
-       run with 255 of 256 pairs
+     - every core bench, with complete counts in the CI run; a leakage
+       deck with one storage node misnamed, run once outside CI, found 255
+       of 256 pairs and was voided
    * - R16
      - A drawn column inside the array inside the core cannot be probed
        by the benches once extracted, so every start check would void.
