@@ -10,9 +10,11 @@ ikat-ninecell design notes
 1. Design failures
 ==================
 
-Each failure below was met in simulation of the schematic while the first
-transistor-level cut was designed. Figures come from `signoff sim` runs of
-the schematic and name the bench and corner that showed them.
+Each failure below was met in simulation while the transistor-level core
+was designed. Figures come from `signoff sim` runs and name the bench and
+corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
+estimated wire loads on the array, and 1.22 and 1.23 with bitcell9t and
+replica9t extracted from the drawn layout.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
