@@ -84,20 +84,23 @@ built row met and the parts of section 5 pending.
 The specification's rows gave the figures in the next table. Corners are
 tt (1.8 V, 27 C), ss (1.35 V, -40 C), ff (1.95 V, 125 C), sf (1.35 V,
 -40 C) and fs (1.95 V, 125 C), and the read and write rows run each corner
-at 1.35 V, -40 C and 125 C.
+at 1.35 V, -40 C and 125 C. In the View column, extracted cells means
+bitcell9t and replica9t extracted from the layout with the periphery on
+its schematic, and extracted array means the whole assembled array
+extracted in its own configuration.
 
-| Figure                                                 | Limit               | Worst     | Where                 |
-|--------------------------------------------------------|---------------------|-----------|-----------------------|
-| Checkerboard and inverse, bits correct, typical        | 512 of 512          | 512       | tt                    |
-| Checkerboard and inverse, bits correct, every corner   | 512 of 512          | 512       | all five corners      |
-| Read access, CLK to the last Q within 10% of its rail  | 6 ns                | 4.25 ns   | ss, 1.35 V, -40 C     |
-| Read access (stretch)                                  | 4 ns                | 4.25 ns, missed | ss, 1.35 V, -40 C |
-| Write, WL rise to storage-node flip                    | 3 ns                | 0.78 ns   | ss, 1.35 V, -40 C     |
-| Read SNM, RWL high, mean minus 3 sigma of 40 samples   | 200 mV min          | 400.4 mV  | sf, 1.35 V            |
-| Write margin, mean minus 3 sigma of 40 samples         | 150 mV min          | 308.0 mV  | fs, 1.35 V            |
-| Array standby leakage per bit                          | 50 nA               | 0.481 nA  | ff, 1.95 V, 125 C     |
-| Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.244 mW  | tt                    |
-| Data retention voltage (stretch)                       | 0.8 V               | 0.175 V   | tt                    |
+| Figure                                                 | Limit               | Worst     | Where                 | View            |
+|--------------------------------------------------------|---------------------|-----------|-----------------------|-----------------|
+| Checkerboard and inverse, bits correct, typical        | 512 of 512          | 512       | tt                    | extracted cells |
+| Checkerboard and inverse, bits correct, every corner   | 512 of 512          | 512       | all five corners      | extracted cells |
+| Read access, CLK to the last Q within 10% of its rail  | 6 ns                | 4.25 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| Read access (stretch)                                  | 4 ns                | 4.25 ns, missed | ss, 1.35 V, -40 C | extracted cells |
+| Write, WL rise to storage-node flip                    | 3 ns                | 0.78 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| Read SNM, RWL high, mean minus 3 sigma of 40 samples   | 200 mV min          | 400.4 mV  | sf, 1.35 V            | extracted cells |
+| Write margin, mean minus 3 sigma of 40 samples         | 150 mV min          | 308.0 mV  | fs, 1.35 V            | extracted cells |
+| Array standby leakage per bit                          | 50 nA               | 0.481 nA  | ff, 1.95 V, 125 C     | extracted array |
+| Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.244 mW  | tt                    | extracted cells |
+| Data retention voltage (stretch)                       | 0.8 V               | 0.175 V   | tt                    | extracted cells |
 
 The 4 ns stretch row of read access was met on the schematic with
 estimated wire (3.54 ns) and is lost on the drawn cells, at ss, 1.35 V,
@@ -120,17 +123,17 @@ standby current is drawn from VDD and VDDA together with CEN high and CLK
 stopped, and the row holds it to the array's own limit of 50 nA a bit
 applied to all 256 bits.
 
-| Figure                                                 | Limit      | Worst      | Where                 |
-|--------------------------------------------------------|------------|------------|-----------------------|
-| Written cell holds its state 2 ns after WL falls       | pass       | pass       | every corner, 1.35 V  |
-| CLK to the selected RWL at the replica column          | 1.4 ns     | 1.331 ns   | ss, 1.35 V, -40 C     |
-| Only the addressed WL and RWL rise                     | pass       | pass       | every corner, 1.35 V  |
-| Replica margin, mean                                   | 0 ps min   | 782 ps     | sf, 1.35 V, 125 C     |
-| Replica margin, sigma over mean                        | 0.2222     | 0.122      | fs, 1.35 V, -40 C     |
-| Output stage holds the value read, every sample        | pass       | pass       | 240 samples           |
-| Macro standby current, CLK stopped low                 | 12.8 uA    | 2.78 uA    | ff, 1.95 V, 125 C     |
-| Macro standby current, CLK stopped high (printed)      | 12.8 uA    | 2.06 uA    | ff, 1.95 V, 125 C     |
-| Macro standby current, CLK low and high (printed)      | 12.8 uA    | 0.41 and 0.27 uA | tt              |
+| Figure                                                 | Limit      | Worst      | Where                 | View            |
+|--------------------------------------------------------|------------|------------|-----------------------|-----------------|
+| Written cell holds its state 2 ns after WL falls       | pass       | pass       | every corner, 1.35 V  | extracted cells |
+| CLK to the selected RWL at the replica column          | 1.4 ns     | 1.331 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| Only the addressed WL and RWL rise                     | pass       | pass       | every corner, 1.35 V  | extracted cells |
+| Replica margin, mean                                   | 0 ps min   | 782 ps     | sf, 1.35 V, 125 C     | extracted cells |
+| Replica margin, sigma over mean                        | 0.2222     | 0.122      | fs, 1.35 V, -40 C     | extracted cells |
+| Output stage holds the value read, every sample        | pass       | pass       | 240 samples           | extracted cells |
+| Macro standby current, CLK stopped low                 | 12.8 uA    | 2.78 uA    | ff, 1.95 V, 125 C     | extracted cells |
+| Macro standby current, CLK stopped high (printed)      | 12.8 uA    | 2.06 uA    | ff, 1.95 V, 125 C     | extracted cells |
+| Macro standby current, CLK low and high (printed)      | 12.8 uA    | 0.41 and 0.27 uA | tt              | extracted cells |
 
 ### 3.2 Setup and hold
 
@@ -168,7 +171,7 @@ Magic's full rules, with netgen LVS matching 2,448 devices and 83 ports
 
 | Item                    | Size                                                   |
 |-------------------------|--------------------------------------------------------|
-| bitcell9t               | 4.50 x 4.38 um, 19.7 um2                               |
+| bitcell9t               | 4.50 x 4.38 um, 19.7 um2                               | extracted cells |
 | replica9t               | 3.20 x 4.38 um                                         |
 | Array with replica column | 81.6 x 70.6 um, 5,760 um2, 22.5 um2 a bit            |
 | Extracted wiring        | 2,122 fF over the whole array                          |
@@ -180,7 +183,7 @@ table shows.
 
 | Line   | Drawn wire a cell | Estimate a cell |
 |--------|-------------------|-----------------|
-| WL     | 1.42 fF           | 0.6 fF          |
+| WL     | 1.42 fF           | 0.6 fF          | extracted cells |
 | RWL    | 1.62 fF           | 0.6 fF          |
 | BL     | 1.13 fF           | 0.4 fF          |
 | RBL    | 1.15 fF           | 0.4 fF          |
@@ -259,7 +262,7 @@ too long for CI keep their output in runs/.
 
 | Target                  | Job                                                                  |
 |-------------------------|----------------------------------------------------------------------|
-| sim BENCH=b CORNER=c    | one bench at one corner                                              |
+| sim BENCH=b CORNER=c    | one bench at one corner                                              | extracted cells |
 | layout                  | Magic runs layout/array.tcl and writes build/gds/{bitcell9t,replica9t,array}.gds |
 | png                     | redraws doc/bitcell9t.png, doc/replica9t.png and doc/array.png       |
 | crossings               | the shortest benches at the 13 crossings of the ranges (runs/crossings.log) |
@@ -272,7 +275,7 @@ The table below lists the source folders.
 
 | Folder   | Contents                                                                    |
 |----------|-----------------------------------------------------------------------------|
-| spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core |
+| spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core | extracted cells |
 | layout/  | array.tcl draws the leaf cells and the array in Magic; plot.py draws their pictures |
 | benches/ | ngspice decks; stimulus.py and replica_column.py generate the whole-core and replica decks |
 | measure/ | Python measurement of butterfly, write margin, leakage and access time       |
