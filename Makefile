@@ -12,7 +12,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
-             benches/power.sp benches/march_cm.sp benches/replica_margin.sp
+             benches/power.sp benches/march_cm.sp benches/replica_margin.sp \
+             benches/leakage.sp
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -55,6 +56,9 @@ benches/function.sp benches/read_access.sp benches/write_time.sp benches/power.s
 benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.py | venv
 	$(PYTHON) benches/replica_column.py
 
+benches/leakage.sp: benches/leakage_deck.py | venv
+	$(PYTHON) benches/leakage_deck.py
+
 netlists: $(GENERATED)
 
 # Drawn array: build/gds/bitcell9t.gds, replica9t.gds and array.gds
@@ -72,6 +76,7 @@ fresh: venv
 	$(PYTHON) spice/core.py
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/replica_column.py
+	$(PYTHON) benches/leakage_deck.py
 	git diff --exit-code -- $(GENERATED)
 
 # Tests

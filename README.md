@@ -277,7 +277,7 @@ The table below lists the source folders.
 |----------|-----------------------------------------------------------------------------|
 | spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core | extracted cells |
 | layout/  | array.tcl draws the leaf cells and the array in Magic; plot.py draws their pictures |
-| benches/ | ngspice decks; stimulus.py and replica_column.py generate the whole-core and replica decks |
+| benches/ | ngspice decks; stimulus.py, replica_column.py and leakage_deck.py generate the whole-core, replica and leakage decks |
 | measure/ | Python measurement of butterfly, write margin, leakage and access time       |
 | tests/   | pytest tests of the measurements, their cases, and the planted faults       |
 | signoff/ | sign-off configurations, the locked limits and the pending list             |
