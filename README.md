@@ -70,7 +70,7 @@ The core's pins are listed in the table below.
 
 ### 3.1 Sign-off run
 
-The figures below come from the CI run of commit a624cae on 2026-12-25
+The figures below come from the CI run of commit e71fe0d on 2026-12-25
 (`.ci/run` on a fresh clone with an empty HOME, which runs `make check`).
 In every bench bitcell9t and replica9t are simulated as extracted from
 the drawn layout (capacitance only), so the array's rows and columns
@@ -79,7 +79,8 @@ senses, write drivers and output stages) is simulated from its schematic
 with estimated wire loads, which is why signoff prints "on the schematic"
 beside the core's rows. `signoff run signoff/array.toml` ended in SIGNOFF
 PASS and `signoff run signoff/ninecell.toml` in SIGNOFF OPEN, with every
-built row met and the parts of section 5 pending.
+built row met and the parts of section 5 pending. The earlier CI run of
+a624cae, whose circuits and benches are the same, gave the same figures.
 
 The specification's rows gave the figures in the next table. Corners are
 tt (1.8 V, 27 C), ss (1.35 V, -40 C), ff (1.95 V, 125 C), sf (1.35 V,
@@ -167,7 +168,7 @@ signoff/pending.
 The array is drawn by layout/array.tcl from the kit's device generators
 under the ordinary logic rules, and is clean in KLayout's DRC deck and
 Magic's full rules, with netgen LVS matching 2,448 devices and 83 ports
-(CI run of a624cae). The next table gives the sizes, on the cells' frames.
+(CI run of e71fe0d). The next table gives the sizes, on the cells' frames.
 
 | Item                    | Size                                                   |
 |-------------------------|--------------------------------------------------------|
@@ -210,7 +211,7 @@ in runs/march_cm_tt.log.
 
 ### 3.5 Planted faults
 
-The three planted faults were caught in the CI run of a624cae. An upper
+The three planted faults were caught in the CI run of e71fe0d. An upper
 predecoder that takes AL2 on both inputs in place of AL2 and AL3 failed
 decoder_rows at every corner, dummy read stacks on the replica bitline
 with their RWL tied to VDDA in place of VSS gave 35,805 nA a bit of
@@ -219,11 +220,11 @@ standby leakage at ff, and one bitcell placed unmirrored (row 5, column
 
 ### 3.6 CI time and cost
 
-The CI run took 1734 s (29 minutes) on 8 cores for `make check`, within
+The CI run took 1724 s (29 minutes) on 8 cores for `make check`, within
 the 30 minutes that CI aims at. The array's configuration runs first and
 takes under a minute. The macro's then runs on seven lanes, since a
-whole-core run holds about 2.9 GB. Its spec check took 1602 s and its
-faults 87 s. The five function runs (10 to 11 minutes each) and the
+whole-core run holds about 2.9 GB. Its spec check took 1587 s and its
+faults 94 s. The five function runs (10 to 11 minutes each) and the
 setup and hold searches at ss and sf (15 minutes each, started last) set
 the time.
 
