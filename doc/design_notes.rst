@@ -14,7 +14,8 @@ Each failure below was met in simulation while the transistor-level core
 was designed. Figures come from `signoff sim` runs and name the bench and
 corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
 estimated wire loads on the array, and 1.22 and 1.23 with bitcell9t and
-replica9t extracted from the drawn layout.
+replica9t extracted from the drawn layout. Section 1.24 was met in the
+logic benches of the March C- engine in Icarus and Verilator.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -290,6 +291,19 @@ gives 4.25 ns and adds about 50 nA of off current a stage at ff, 1.95 V,
 125 C, where the macro now draws 2.78 uA with CLK low. Q falling was then
 the last edge of both measured reads, but a 2 um pull-down gave 4.249 ns
 and was not kept.
+
+1.24 Reset released on the engine's own clock edge
+--------------------------------------------------
+
+The March C- bench first released RST_N by a nonblocking assignment on
+the falling CLK edge, which is the edge on which the engine's registers
+move. Icarus kept the engine in reset on that edge and Verilator did not,
+so every case ended after 165 cycles in Icarus and 164 in Verilator. The
+verdicts agreed, but a bench whose order of events differs between the
+two simulators could hide a real difference. The bench now moves every
+input 1 ns after CLK falls, and both simulators give 165 cycles. The
+engine takes the release of RST_N through two registers before its first
+access, so a release close to the edge only delays the start.
 
 2. Layout failures
 ==================
