@@ -84,9 +84,9 @@ module march_cm (
   // ---------------------------------------------------------------
   // Engine registers
   // ---------------------------------------------------------------
-  // Every register moves on the falling edge, so the core sees the
-  // engine's outputs settle half a cycle before it latches them, and
-  // Q of a read is sampled a full half cycle after its access.
+  // Every register moves on the falling edge. The core's inputs then
+  // change half a cycle away from the rise that captures them, and Q is
+  // sampled 10 ns after the rise of its read, which needs at most 6 ns.
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       start          <= 2'b00;
