@@ -76,10 +76,10 @@ module march_tb #(
   // trigger, the victim cell is forced to value, or inverted.
   typedef enum int {NONE, STUCK, TRANSITION, COUPLE_FORCE, COUPLE_INVERT} kind_t;
 
-  kind_t kind      [FAULTS];
-  int    word      [FAULTS];
-  int    bit_index [FAULTS];
-  logic  value     [FAULTS];
+  kind_t kind           [FAULTS];
+  int    word           [FAULTS];
+  int    bit_index      [FAULTS];
+  logic  value          [FAULTS];
   int    aggressor_word [FAULTS];
   int    aggressor_bit  [FAULTS];
   logic  trigger        [FAULTS];
@@ -235,7 +235,7 @@ module march_tb #(
     expected_pass    = reference_pass;
     expected_address = reference_pass ? 4'd0 : reference_address;
 
-    // Reset, then release mid-cycle
+    // Reset and release
     // Inputs move 1 ns after CLK falls, clear of the engine's own edge,
     // so that both simulators order the release the same way.
     @(negedge CLK);
@@ -311,7 +311,7 @@ module march_tb #(
     add_fault(1, TRANSITION, 2, 6, 1'b0);
     run_case("high_then_low");
 
-    // Word 1 never rises, first seen a element after stuck word 10
+    // Word 1 never rises and is first seen one element after word 10
     clear_faults();
     add_fault(0, TRANSITION, 1, 14, 1'b1);
     add_fault(1, STUCK, 10, 2, 1'b1);
