@@ -286,7 +286,8 @@ def read_access_deck():
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(clk) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+              "save v(clk) v(xcore.rwl15) v(xcore.rbl0) v(xcore.rbl1) v(xcore.rrbl) v(xcore.sae) "
+              + " ".join(f"v(q{bit})" for bit in range(BITS))
               + " " + " ".join(f"v({cell_node(READ_WORD, column, node)})"
                                for column in range(BITS) for node in ("q", "qb")),
               tran_line(stop_ns(operations, after=PERIOD_NS / 2 + 4)), ""]
@@ -304,6 +305,10 @@ def read_access_deck():
               "let clk = v(clk)"]
     lines += [f"let q{bit} = v(q{bit})" for bit in range(BITS)]
     lines += ["wrdata read_access.dat clk " + " ".join(f"q{bit}" for bit in range(BITS)),
+              "", "* Read path of the last read, for the datasheet",
+              "let rwl = v(xcore.rwl15)", "let rbl_high = v(xcore.rbl0)",
+              "let rbl_low = v(xcore.rbl1)", "let rrbl = v(xcore.rrbl)", "let sae = v(xcore.sae)",
+              "wrdata read_path.dat clk rwl rbl_high rbl_low rrbl sae q0 q1",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
