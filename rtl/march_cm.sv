@@ -28,11 +28,12 @@ module march_cm (
     READ_ZERO     = 3'd5    // any order (r0)
   } element_t;
 
-  typedef enum logic [1:0] {
-    WAIT  = 2'd0,
-    RUN   = 2'd1,
-    DRAIN = 2'd2,
-    DONE  = 2'd3
+  typedef enum logic [2:0] {
+    WAIT  = 3'd0,
+    RUN   = 3'd1,
+    DRAIN = 3'd2,
+    FLUSH = 3'd3,
+    DONE  = 3'd4
   } phase_t;
 
   phase_t      phase;
@@ -41,11 +42,15 @@ module march_cm (
   logic        second;
   logic [1:0]  start;
 
-  // Read check, one cycle behind the read
+  // Read check, two cycles behind the read
   logic        check_valid;
   logic        check_value;
   logic [3:0]  check_address;
+  logic        late_valid;
+  logic        late_value;
+  logic [3:0]  late_address;
   logic        read_ok;
+  logic        read_pass;
   logic        failed;
 
   // ---------------------------------------------------------------
@@ -77,16 +82,28 @@ module march_cm (
   // An unknown Q (a read hit by a timing violation) counts as a failure.
   always_comb begin
     read_ok = 1'b0;
-    if (Q == {16{check_value}})
+    if (Q == {16{late_value}})
       read_ok = 1'b1;
+  end
+
+  // ---------------------------------------------------------------
+  // Read sample
+  // ---------------------------------------------------------------
+  // Q is compared at the rise after its read, where it still holds that
+  // word. The compare then has the 14 ns left after the 6 ns access,
+  // which its 16-bit reduction needs at ss_n40C_1v35.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      read_pass <= 1'b0;
+    else
+      read_pass <= read_ok;
   end
 
   // ---------------------------------------------------------------
   // Engine registers
   // ---------------------------------------------------------------
-  // Every register moves on the falling edge. The core's inputs then
-  // change half a cycle away from the rise that captures them, and Q is
-  // sampled 10 ns after the rise of its read, which needs at most 6 ns.
+  // Every register below moves on the falling edge, so the core's
+  // inputs change half a cycle away from the rise that captures them.
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       start          <= 2'b00;
@@ -101,6 +118,9 @@ module march_cm (
       check_valid    <= 1'b0;
       check_value    <= 1'b0;
       check_address  <= 4'd0;
+      late_valid     <= 1'b0;
+      late_value     <= 1'b0;
+      late_address   <= 4'd0;
       failed         <= 1'b0;
       BIST_DONE      <= 1'b0;
       BIST_PASS      <= 1'b0;
@@ -111,10 +131,14 @@ module march_cm (
       start <= {start[0], 1'b1};
 
       // First failing read
-      if (check_valid && !read_ok && !failed) begin
+      if (late_valid && !read_pass && !failed) begin
         failed         <= 1'b1;
-        BIST_FAIL_ADDR <= check_address;
+        BIST_FAIL_ADDR <= late_address;
       end
+
+      late_valid   <= check_valid;
+      late_value   <= check_value;
+      late_address <= check_address;
 
       case (phase)
         WAIT: begin
@@ -149,13 +173,17 @@ module march_cm (
         end
 
         DRAIN: begin
-          // Last read checked on this edge
           T_CEN       <= 1'b1;
           T_WEN       <= 1'b1;
           check_valid <= 1'b0;
-          phase       <= DONE;
-          BIST_DONE   <= 1'b1;
-          BIST_PASS   <= !failed && !(check_valid && !read_ok);
+          phase       <= FLUSH;
+        end
+
+        FLUSH: begin
+          // Last read checked on this edge
+          phase     <= DONE;
+          BIST_DONE <= 1'b1;
+          BIST_PASS <= !failed && !(late_valid && !read_pass);
         end
 
         default: ;
