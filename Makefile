@@ -13,7 +13,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp \
-             benches/leakage.sp
+             benches/leakage.sp spice/test_mux.spice
+
+# Engine and test mux through Yosys and OpenROAD
+FLOW_WORK   := build/flow
+MUX_NETLIST := $(FLOW_WORK)/results/sky130hd/ninecell_test/base/1_2_yosys.v
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -31,7 +35,7 @@ CROSSING_NOMINAL := leakage decoder read_access write_time
 SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125
 
 .PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
-        crossings setup-hold setup-hold-fast-cold stuck-rwl clean
+        crossings setup-hold setup-hold-fast-cold stuck-rwl synth flow clean
 
 all: netlists
 
@@ -59,7 +63,19 @@ benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.p
 benches/leakage.sp: benches/leakage_deck.py | venv
 	$(PYTHON) benches/leakage_deck.py
 
+spice/test_mux.spice: flow/test_mux_spice.py flow/config.mk rtl/march_cm.sv rtl/ninecell.sv | venv
+	$(MAKE) synth
+	$(PYTHON) flow/test_mux_spice.py $(MUX_NETLIST)
+
 netlists: $(GENERATED)
+
+# Synthesis alone, for the mapped test mux
+synth: venv
+	$(PYTHON) flow/flow.py --synth --work $(FLOW_WORK)
+
+# Synthesis, place and route, and timing at both corners
+flow: venv
+	$(PYTHON) flow/flow.py --work $(FLOW_WORK)
 
 # Drawn array: build/gds/bitcell9t.gds, replica9t.gds and array.gds
 layout:
@@ -77,6 +93,8 @@ fresh: venv
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/replica_column.py
 	$(PYTHON) benches/leakage_deck.py
+	$(MAKE) synth
+	$(PYTHON) flow/test_mux_spice.py $(MUX_NETLIST)
 	git diff --exit-code -- $(GENERATED)
 
 # Tests

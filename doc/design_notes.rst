@@ -14,7 +14,9 @@ Each failure below was met in simulation while the transistor-level core
 was designed. Figures come from `signoff sim` runs and name the bench and
 corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
 estimated wire loads on the array, and 1.22 and 1.23 with bitcell9t and
-replica9t extracted from the drawn layout.
+replica9t extracted from the drawn layout. Sections 1.24 to 1.26 come
+from the flow of the engine and test mux (make flow) and its Liberty
+timing.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -290,6 +292,43 @@ gives 4.25 ns and adds about 50 nA of off current a stage at ff, 1.95 V,
 125 C, where the macro now draws 2.78 uA with CLK low. Q falling was then
 the last edge of both measured reads, but a 2 um pull-down gave 4.249 ns
 and was not kept.
+
+1.24 Test mux mapped to an inverter and o21ai
+--------------------------------------------
+
+With only mux2 and the a2*o cells barred, ABC mapped each bit of the test
+mux to inv_1 and o21ai, which took 1.1 ns (o21ai_1) to 1.55 ns (o21ai_0)
+into 10 fF in the ss_n40C_1v35 Liberty with the 5% derate. The flow now
+bars every mux, AOI and OAI cell of the block (flow/config.mk), and the
+mux maps to nand2b_1 and nand2_1, 0.56 ns there. A standalone ngspice
+run of spice/test_mux.spice with TM low, the kit's ss models, 1.35 V and
+-40 C, and 5 fF on every output gave 0.42 ns rising and 0.37 ns falling
+from the pin to the core input.
+
+1.25 Held register nets stopped timing repair
+---------------------------------------------
+
+The first cut of flow/keep_mux.tcl set dont_touch on every net of the mux
+cells, including the engine register outputs that also feed the engine's
+own logic. The floorplan repair then stopped with ODB-0373 when it tried
+to connect to one of them. Only the mux cells' own output nets and the pin
+nets are held now, and make flow checks that the routed netlist holds the
+same mux cells, masters and connections as the synthesised one.
+
+1.26 Q compared half a cycle after the read
+-------------------------------------------
+
+march_cm compares Q with the expected word on the falling CLK edge, 10 ns
+after the read's rising edge, while Q may settle as late as the 6 ns
+read-access limit. At ss_n40C_1v35 the 16-bit compare and the update of
+BIST_FAIL_ADDR take about 7 ns and the register setup 1.2 ns, so make flow
+gives a setup slack of -4.11 ns on the routed block (Q to
+BIST_FAIL_ADDR). Synthesis with the slow Liberty, a shorter ABC target or
+no barred cells left the path 4.5 to 5.7 ns short in OpenSTA on the
+synthesised netlist with an ideal clock, so the mapping is not the cause.
+The compare has to move to a later edge. At the next rising edge Q is
+still that of the read, because a following read changes it only after
+that edge, and the path then has 14 ns. This is open.
 
 2. Layout failures
 ==================

@@ -43,6 +43,7 @@ def orfs(work, targets, log, environment=None):
 # Steps
 # ---------------------------------------------------------------
 def synthesise(work):
+    orfs(work, ["clean_all"], os.path.join(work, "clean.log"))
     orfs(work, ["synth"], os.path.join(work, "synth.log"))
     netlist = os.path.join(folders(work)["results"], "1_2_yosys.v")
     if not os.path.exists(netlist):
@@ -100,14 +101,19 @@ def route_violations(work):
     report = os.path.join(folders(work)["reports"], "5_route_drc.rpt")
     if not os.path.exists(report):
         fail(f"{report} is missing")
-    return len(re.findall(r"^\s*violation type:", open(report).read(), re.M))
+    count = len(re.findall(r"^\s*violation type:", open(report).read(), re.M))
+    log = os.path.join(folders(work)["logs"], "5_2_route.log")
+    counts = re.findall(r"Number of violations = (\d+)", open(log).read()) if os.path.exists(log) else []
+    if not counts or int(counts[-1]) != count:
+        fail(f"{report} and {log} disagree on the routing violations")
+    return count
 
 
 def area(work):
-    report = os.path.join(folders(work)["reports"], "6_finish.rpt")
-    text = open(report).read() if os.path.exists(report) else ""
-    found = re.search(r"Design area ([0-9.]+) u\^2 ([0-9.]+)% utilization", text)
-    return found.groups() if found else ("?", "?")
+    log = os.path.join(folders(work)["logs"], "6_report.log")
+    text = open(log).read() if os.path.exists(log) else ""
+    found = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text)
+    return found.groups() if found else ("unknown", "unknown")
 
 
 # ---------------------------------------------------------------
