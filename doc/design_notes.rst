@@ -14,9 +14,10 @@ Each failure below was met in simulation while the transistor-level core
 was designed. Figures come from `signoff sim` runs and name the bench and
 corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
 estimated wire loads on the array, and 1.22 and 1.23 with bitcell9t and
-replica9t extracted from the drawn layout. Sections 1.24 to 1.26 come
-from the flow of the engine and test mux (make flow) and its Liberty
-timing.
+replica9t extracted from the drawn layout. Section 1.24 was met in the
+logic benches of the March C- engine in Icarus and Verilator. Sections
+1.25 to 1.27 come from the flow of the engine and test mux (make flow)
+and its Liberty timing.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -293,7 +294,20 @@ gives 4.25 ns and adds about 50 nA of off current a stage at ff, 1.95 V,
 the last edge of both measured reads, but a 2 um pull-down gave 4.249 ns
 and was not kept.
 
-1.24 Test mux mapped to an inverter and o21ai
+1.24 Reset released on the engine's own clock edge
+--------------------------------------------------
+
+The March C- bench first released RST_N by a nonblocking assignment on
+the falling CLK edge, which is the edge on which the engine's registers
+move. Icarus kept the engine in reset on that edge and Verilator did not,
+so every case ended after 165 cycles in Icarus and 164 in Verilator. The
+verdicts agreed, but a bench whose order of events differs between the
+two simulators could hide a real difference. The bench now moves every
+input 1 ns after CLK falls, and both simulators give 165 cycles. The
+engine takes the release of RST_N through two registers before its first
+access, so a release close to the edge only delays the start.
+
+1.25 Test mux mapped to an inverter and o21ai
 --------------------------------------------
 
 With only mux2 and the a2*o cells barred, ABC mapped each bit of the test
@@ -305,7 +319,7 @@ run of spice/test_mux.spice with TM low, the kit's ss models, 1.35 V and
 -40 C, and 5 fF on every output gave 0.42 ns rising and 0.37 ns falling
 from the pin to the core input.
 
-1.25 Held register nets stopped timing repair
+1.26 Held register nets stopped timing repair
 ---------------------------------------------
 
 The first cut of flow/keep_mux.tcl set dont_touch on every net of the mux
@@ -315,7 +329,7 @@ to connect to one of them. Only the mux cells' own output nets and the pin
 nets are held now, and make flow checks that the routed netlist holds the
 same mux cells, masters and connections as the synthesised one.
 
-1.26 Q compared half a cycle after the read
+1.27 Q compared half a cycle after the read
 -------------------------------------------
 
 march_cm compares Q with the expected word on the falling CLK edge, 10 ns
