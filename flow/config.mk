@@ -20,6 +20,7 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v35.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Synthesis
+# ORFS would read the SDC's period in ns as ps, so ABC gets 20 ns here.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # The test mux must map to nand2b and nand2. With the AOI and OAI cells

@@ -16,17 +16,19 @@ set pin_inputs [get_ports {TM RST_N CEN WEN A[*] D[*]}]
 set_input_delay 0.5 -clock CLK $pin_inputs
 
 # Core read data
-# Q settles at the latest by the read-access limit, 6 ns after the CLK rise.
+# Q settles by the read-access limit, 6 ns after the CLK rise, and never moves before the rise.
 set_input_delay -max 6.0 -clock CLK [get_ports {Q[*]}]
 set_input_delay -min 0.0 -clock CLK [get_ports {Q[*]}]
 
 # Core inputs
 # The core latches need the mux outputs stable from 0.5 ns before to 0.5 ns after the CLK rise.
+# Each output drives one input latch and its wire, about 10 fF.
 set core_inputs [get_ports {CEN_CORE WEN_CORE A_CORE[*] D_CORE[*]}]
 set_output_delay -max  0.5 -clock CLK $core_inputs
 set_output_delay -min -0.5 -clock CLK $core_inputs
 set_load 0.01 $core_inputs
 
 # Test status
+# The status outputs are held to the clock period only.
 set status_outputs [get_ports {BIST_DONE BIST_PASS BIST_FAIL_ADDR[*]}]
 set_output_delay 0.0 -clock CLK $status_outputs
