@@ -14,7 +14,7 @@ import tempfile
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL = ["rtl/march_cm.sv", "rtl/ninecell.sv", "rtl/ninecell_model.sv"]
+RTL = ["rtl/march_cm.sv", "rtl/ninecell.sv", "rtl/ninecell_model.sv", "tb/kit_cells.sv"]
 
 BUILD_SECONDS = 900
 RUN_SECONDS = 120

@@ -38,6 +38,11 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_mux.tcl
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
+# Clock tree
+# The tree is built on CLK_CORE alone. On CLK it would take the clock leg's
+# inputs for sinks and try to buffer in front of the held cells.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK_CORE
+
 # Repair and run time
 export HOLD_SLACK_MARGIN = 0.1
 export NUM_CORES         = 2

@@ -75,6 +75,14 @@ def compare_mux(cells, routed):
             fail(f"mux cell {cell['name']} ({cell['master']}) changed in place and route")
     print(f"flow: the {len(cells)} mux cells of the routed netlist equal the synthesised ones")
 
+    # The mux deck carries the clock tree's root buffer as the leg's load
+    outputs = test_mux_spice.liberty_cells({cell["master"] for cell in routed.values()})
+    loads = [cell["master"] for cell in routed.values()
+             if any(net == "CLK_CORE" and pin not in outputs[cell["master"]]["outputs"]
+                    for pin, net in cell["pins"].items())]
+    if loads != [test_mux_spice.CLOCK_ROOT]:
+        fail(f"CLK_CORE drives {', '.join(loads) or 'no cell'}, where the mux deck has one {test_mux_spice.CLOCK_ROOT}")
+
 
 def timing(work, check):
     log = os.path.join(work, f"timing_{check}.log")

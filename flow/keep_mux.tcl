@@ -18,7 +18,9 @@ if { [llength $mux_cells] != [llength $names] } {
 # Cells, their outputs and the pins
 # The engine registers' nets stay free, so that repair can still size the
 # registers and buffer what else they drive.
+# CLK_CORE stays free as well: the clock tree of the engine starts there.
 set mux_nets [get_nets -of_objects [get_pins -of_objects $mux_cells -filter "direction == output"]]
+set mux_nets [lsearch -all -inline -not -exact $mux_nets [get_nets CLK_CORE]]
 set pin_nets [get_nets {TM CEN WEN A[*] D[*]}]
 set_dont_touch $mux_cells
 set_dont_touch $mux_nets

@@ -6,14 +6,24 @@ current_design ninecell_test
 # Clock
 create_clock -name CLK -period 20.0 [get_ports CLK]
 
+# Core clock
+# CLK reaches the core through the clock leg of the mux, matched to the
+# data legs. The core's own capture is judged at the pins by the setup and
+# hold rows, so the core inputs below keep CLK at the pin as reference.
+create_generated_clock -name CLK_CORE -source [get_ports CLK] -combinational [get_ports CLK_CORE]
+
 # Derate
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # Macro pins
 # The pins change no earlier than 0.5 ns after the CLK rise, as the hold rows allow.
-set pin_inputs [get_ports {TM RST_N CEN WEN A[*] D[*]}]
+set pin_inputs [get_ports {RST_N CEN WEN A[*] D[*]}]
 set_input_delay 0.5 -clock CLK $pin_inputs
+
+# TM selects between two legs that both carry CLK, so a change while CLK
+# is high can glitch CLK_CORE. TM moves only while CLK is low.
+set_input_delay 0.5 -clock CLK -clock_fall [get_ports TM]
 
 # Core read data
 # Q settles by the read-access limit, 6 ns after the CLK rise, and never moves before the rise.

@@ -15,6 +15,9 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky
 LIBERTY = os.path.join(KIT, "lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CELL_SPICE = os.path.join(KIT, "spice/sky130_fd_sc_hd.spice")
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
+
+# Clock tree synthesis puts one root buffer on CLK_CORE (flow.py checks it)
+CLOCK_ROOT = "sky130_fd_sc_hd__clkbuf_4"
 RULE = "* " + "-" * 63
 
 # ---------------------------------------------------------------
@@ -24,13 +27,14 @@ BITS = [("CEN", "CEN", "CEN_CORE", "CEN", "CEN_CORE"),
         ("WEN", "WEN", "WEN_CORE", "WEN", "WEN_CORE")]
 BITS += [(f"A{i}", f"A[{i}]", f"A_CORE[{i}]", f"A{i}", f"A{i}_CORE") for i in range(4)]
 BITS += [(f"D{i}", f"D[{i}]", f"D_CORE[{i}]", f"D{i}", f"D{i}_CORE") for i in range(16)]
-GROUPS = [("Control", BITS[:2]), ("Address", BITS[2:6]), ("Data", BITS[6:])]
+CLOCK = ("CLK", "CLK", "CLK_CORE", "CLK", "CLK_CORE")
+GROUPS = [("Clock leg", [CLOCK]), ("Control", BITS[:2]), ("Address", BITS[2:6]), ("Data", BITS[6:])]
 
 
 def subckt_ports():
     names = [bit[0] for bit in BITS]
-    return (["TM"] + names + [f"T_{name}" for name in names]
-            + [bit[4] for bit in BITS] + ["VDD", "VSS"])
+    return (["TM", "CLK"] + names + [f"T_{name}" for name in names]
+            + ["CLK_CORE"] + [bit[4] for bit in BITS] + ["VDD", "VSS"])
 
 
 # ---------------------------------------------------------------
@@ -99,7 +103,7 @@ def mux_cone(instances, cells):
             if pin in instance["pins"]:
                 driver[instance["pins"][pin]] = instance
     cone, leaves = {}, {}
-    for bit in BITS:
+    for bit in [CLOCK] + BITS:
         leaves[bit[0]] = set()
         stack, seen = [bit[2]], set()
         while stack:
@@ -129,8 +133,10 @@ def mux_cells(netlist=NETLIST):
 # Node names
 # ---------------------------------------------------------------
 def node_names(leaves):
-    nodes = {"TM": "TM"}
+    nodes = {"TM": "TM", "CLK": "CLK", "CLK_CORE": "CLK_CORE"}
     registers = {}
+    if leaves["CLK"] - {"TM", "CLK"}:
+        sys.exit("test_mux_spice: the clock leg depends on more than TM and CLK")
     for name, pin, core, port, core_port in BITS:
         nodes[pin] = port
         nodes[core] = core_port
@@ -206,6 +212,8 @@ def deck(netlist=NETLIST):
         lines += ["", f"* {label}"]
         for row in table:
             lines.append(" ".join(row[i].ljust(columns[i]) for i in range(width)).rstrip())
+    lines += ["", "* Engine clock tree root, the load that the tree adds to the clock leg",
+              f"Xclock_root CLK_CORE VSS VSS VDD VDD nclock_root {CLOCK_ROOT}"]
     lines += ["", ".ends test_mux"]
     return "\n".join(lines) + "\n", open_ports
 

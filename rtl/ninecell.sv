@@ -18,6 +18,7 @@ module ninecell_test (
   input  logic [3:0]  A,
   input  logic [15:0] D,
   input  logic [15:0] Q,
+  output logic        CLK_CORE,
   output logic        CEN_CORE,
   output logic        WEN_CORE,
   output logic [3:0]  A_CORE,
@@ -33,7 +34,7 @@ module ninecell_test (
   logic [15:0] T_D;
 
   march_cm engine (
-    .CLK            (CLK),
+    .CLK            (CLK_CORE),
     .RST_N          (RST_N),
     .Q              (Q),
     .T_CEN          (T_CEN),
@@ -52,6 +53,33 @@ module ninecell_test (
   assign WEN_CORE = TM ? T_WEN : WEN;
   assign A_CORE   = TM ? T_A   : A;
   assign D_CORE   = TM ? T_D   : D;
+
+  // Clock leg
+  // CLK passes a mux leg of its own, the same nand2b and nand2 gates that
+  // synthesis maps each data leg to, so the mux delay cancels in the setup
+  // and hold at the pins at every corner. The cells are instantiated
+  // because a mux of CLK with itself would be optimised away. The engine
+  // runs from the leg's output too, so the clock tree starts behind it.
+  logic clock_pin_n;
+  logic clock_test_n;
+
+  sky130_fd_sc_hd__nand2b_1 clock_pin (
+    .A_N (TM),
+    .B   (CLK),
+    .Y   (clock_pin_n)
+  );
+
+  sky130_fd_sc_hd__nand2_1 clock_test (
+    .A (CLK),
+    .B (TM),
+    .Y (clock_test_n)
+  );
+
+  sky130_fd_sc_hd__nand2_1 clock_out (
+    .A (clock_test_n),
+    .B (clock_pin_n),
+    .Y (CLK_CORE)
+  );
 
 endmodule
 /* verilator lint_on DECLFILENAME */
@@ -88,6 +116,7 @@ module ninecell #(
   input  real         VSS
 );
 
+  logic        CLK_CORE;
   logic        CEN_CORE;
   logic        WEN_CORE;
   logic [3:0]  A_CORE;
@@ -102,6 +131,7 @@ module ninecell #(
     .A              (A),
     .D              (D),
     .Q              (Q),
+    .CLK_CORE       (CLK_CORE),
     .CEN_CORE       (CEN_CORE),
     .WEN_CORE       (WEN_CORE),
     .A_CORE         (A_CORE),
@@ -111,7 +141,7 @@ module ninecell #(
     .BIST_FAIL_ADDR (BIST_FAIL_ADDR)
   );
 
-  // Core (CLK and Q bypass the mux)
+  // Core (Q bypasses the mux)
   ninecell_model #(
     .T_CLOCK_NS   (T_CLOCK_NS),
     .T_DECODE_NS  (T_DECODE_NS),
@@ -125,7 +155,7 @@ module ninecell #(
     .E_READ_PJ    (E_READ_PJ),
     .E_WRITE_PJ   (E_WRITE_PJ)
   ) core (
-    .CLK  (CLK),
+    .CLK  (CLK_CORE),
     .CEN  (CEN_CORE),
     .WEN  (WEN_CORE),
     .A    (A_CORE),

@@ -54,6 +54,7 @@ module reset_tb;
   function automatic int unknown_outputs_now;
     return unknown(16'(BIST_DONE), 1) + unknown(16'(BIST_PASS), 1)
          + unknown(16'(BIST_FAIL_ADDR), 4)
+         + unknown(16'(dut.test.CLK_CORE), 1)
          + unknown(16'(dut.test.CEN_CORE), 1) + unknown(16'(dut.test.WEN_CORE), 1)
          + unknown(16'(dut.test.A_CORE), 4) + unknown(dut.test.D_CORE, 16);
   endfunction
