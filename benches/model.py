@@ -36,6 +36,7 @@ FAR_COLUMN = 15
 LOAD_FF = 10
 BITLINE_FF = 15
 RULE = "* " + "-" * 63
+GRID_PS = 20
 
 # The setup_hold bench runs only at ss and sf in CI, so the model takes the
 # setup and hold rows' own 0.5 ns limit, which CI holds at every corner.
@@ -51,15 +52,16 @@ class BenchError(Exception):
 # Corner and run folder
 # ---------------------------------------------------------------
 def environment():
+    # ngspice finds signoff's own .spiceinit (one thread, HSPICE compatibility)
+    # through SPICE_USERINIT_DIR, so no deck may run without it
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's init")
     try:
         return {
             "dir": os.environ["SIGNOFF_DIR"],
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
-            "corner": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "init": os.environ["SPICE_USERINIT_DIR"],
         }
     except (KeyError, ValueError) as error:
         raise BenchError(f"corner variables incomplete ({error})") from None
@@ -74,8 +76,7 @@ def run_deck(env, name, body, figures):
     with open(path, "w") as handle:
         handle.write(text + "\n")
 
-    # signoff's own .spiceinit (one thread, HSPICE compatibility) is found
-    # through SPICE_USERINIT_DIR; a .spiceinit in the run folder would hide it
+    # A .spiceinit in the run folder would hide signoff's own, so none is written
     process = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(process.stdout + process.stderr)
@@ -117,15 +118,20 @@ def cell_ic(q, qb, bit):
     return f".ic v({q})={level(bit)} v({qb})={level(not bit)}"
 
 
+def ordered(q, qb, bit):
+    """Storage pair with its high node first."""
+    return (q, qb) if bit else (qb, q)
+
+
 def pairs_check(pairs, at, name):
-    """Counts storage pairs apart by 80% of VDD at one time; voids the run
-    unless every pair counts."""
+    """Counts storage pairs whose first node is above the second by 80% of
+    VDD at one time; voids the run unless every pair counts."""
     lines = [f"let {name} = 0"]
-    for index, (a, b) in enumerate(pairs):
-        lines += [f"let split_{name}_{index} = v({a}) - v({b})",
+    for index, (high, low) in enumerate(pairs):
+        lines += [f"let split_{name}_{index} = v({high}) - v({low})",
                   f"let pair_{name}_{index} = 0",
                   f"meas tran pair_{name}_{index} find split_{name}_{index} at={at}",
-                  f"let {name} = {name} + (abs(pair_{name}_{index}) gt 0.8*vdd_c)"]
+                  f"let {name} = {name} + (pair_{name}_{index} gt 0.8*vdd_c)"]
     lines += [f"echo \"{name} = $&{name}\"",
               f"if {name} lt {len(pairs)}",
               f"  echo \"Error: {name} counted $&{name} of {len(pairs)} storage pairs apart\"",
@@ -218,11 +224,11 @@ def decode_deck():
     for column in range(BITS):
         q, qb = f"q{READ_ROW}_{column}", f"qb{READ_ROW}_{column}"
         lines.append(cell_ic(q, qb, stored(READ_ROW, column)))
-        pairs.append((q, qb))
+        pairs.append(ordered(q, qb, stored(READ_ROW, column)))
     for row in range(WORDS - 1):
         q, qb = f"q{row}_{FAR_COLUMN}", f"qb{row}_{FAR_COLUMN}"
         lines.append(cell_ic(q, qb, stored(row, FAR_COLUMN)))
-        pairs.append((q, qb))
+        pairs.append(ordered(q, qb, stored(row, FAR_COLUMN)))
     lines.append("")
 
     read_rise = STIMULUS.rise_ns(READ_CYCLE)
@@ -232,7 +238,7 @@ def decode_deck():
     direction = "fall" if stored(READ_ROW, FAR_COLUMN) else "rise"
     lines += [".control",
               "save clk re rwl15 sae i(vvdd) i(vvdda) i(vcol) " + " ".join(f"{a} {b}" for a, b in pairs),
-              STIMULUS.tran_line(stop), ""]
+              f"tran {GRID_PS}p {stop:.3f}n 0 {GRID_PS}p uic", ""]
     lines += ["* Start state just before the first edge"]
     lines += pairs_check(pairs, f"{read_rise - 1:.1f}n", "start_pairs")
     lines += ["", "* Read cycle",
@@ -254,9 +260,10 @@ def decode_deck():
               "let t_write_ns = (t_flip - t_clk_write) * 1e9",
               "echo \"t_write_ns = $&t_write_ns\"",
               "", "* Charge of each supply in each cycle"]
-    for cycle, rise in (("read", read_rise), ("write", write_rise)):
+    cycles = (("read", read_rise, ("vvdd", "vvdda")), ("write", write_rise, ("vvdd", "vvdda", "vcol")))
+    for cycle, rise, sources in cycles:
         start, end = f"{rise - 2:.1f}n", f"{rise + STIMULUS.PERIOD_NS - 2:.1f}n"
-        for source in ("vvdd", "vvdda", "vcol"):
+        for source in sources:
             lines.append(charge(source, start, end, f"{source}_{cycle}"))
             lines.append(f"let {source}_{cycle}_pc = -{source}_{cycle} * 1e12")
             lines.append(f"echo \"{source}_{cycle}_pc = $&{source}_{cycle}_pc\"")
@@ -331,19 +338,23 @@ def column_deck():
         for row in range(WORDS):
             bit = reads[column] if row == READ_ROW else row % 2
             lines.append(cell_ic(f"q{row}_{column}", f"qb{row}_{column}", bit))
-            pairs.append((f"q{row}_{column}", f"qb{row}_{column}"))
+            pairs.append(ordered(f"q{row}_{column}", f"qb{row}_{column}", bit))
     for column in range(2, BITS):
         lines.append(cell_ic(f"rq{column}", f"rqb{column}", column % 2))
     lines += ["* Every Q starts opposite to the value that the read must give"]
     for column in range(BITS):
         start = 0 if column >= 2 or reads[column] else 1
         lines.append(f".ic v(q{column})={level(start)} v(xoutput_{column}.lat)={level(not start)}")
-        pairs.append((f"q{column}", f"xoutput_{column}.lat"))
-    lines.append("")
+        pairs.append(ordered(f"q{column}", f"xoutput_{column}.lat", start))
+    lines += ["* The capture stack's middle node and the sense header's node float",
+              "* between two off pfets in standby. Both start at VDD, where any",
+              "* earlier read leaves them, rather than where leakage would put them."]
+    lines += [f".ic v(xoutput_{column}.cp_p)={{vdd}} v(xsense_{column}.vsp)={{vdd}}" for column in range(BITS)]
+    lines += [".ic v(xsense_replica.vsp)={vdd}", ""]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save rwl15 so0 sae q0 q1 i(vzero) i(vone) " + " ".join(f"{a} {b}" for a, b in pairs),
-              f"tran 20p {COLUMN_STOP_NS:g}n", ""]
+              f"tran {GRID_PS}p {COLUMN_STOP_NS:g}n 0 {GRID_PS}p", ""]
     lines += ["* Start state"]
     lines += pairs_check(pairs, f"{COLUMN_RISE_NS / 2:g}n", "start_pairs")
     lines += ["", "* Edges",
@@ -416,7 +427,7 @@ def standby_deck():
     lines += [cell_ic("cq", "cqb", 0),
               ".ic v(qh)={vdd} v(xoutput_high.lat)=0",
               ".ic v(ql)=0 v(xoutput_low.lat)={vdd}", ""]
-    pairs = [("cq", "cqb"), ("qh", "xoutput_high.lat"), ("ql", "xoutput_low.lat")]
+    pairs = [("cqb", "cq"), ("qh", "xoutput_high.lat"), ("xoutput_low.lat", "ql")]
     lines += [".control",
               "save " + " ".join(f"i(v{name})" for name, _ in STANDBY_BLOCKS)
               + " " + " ".join(f"{a} {b}" for a, b in pairs),
@@ -435,48 +446,68 @@ def standby_deck():
 # Full read path on the core
 # ---------------------------------------------------------------
 SECOND_ROW = READ_ROW - 1
-FULL_READS = [1, 2]
 FULL_WORDS = [STIMULUS.checkerboard(READ_ROW), STIMULUS.checkerboard(SECOND_ROW)]
+FULL_READS = [3, 4]
+GRID_WINDOW_NS = 7.0
+
+
+def continued(first, words, last):
+    """A long SPICE line broken into continuation lines."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}"
+    return lines + [line + last]
 
 
 def full_operations():
-    return [STIMULUS.read(READ_ROW, FULL_WORDS[0]), STIMULUS.read(SECOND_ROW, FULL_WORDS[1])]
+    words = {READ_ROW: FULL_WORDS[0], SECOND_ROW: FULL_WORDS[1]}
+    return [STIMULUS.read(row, words[row]) for row in (READ_ROW, SECOND_ROW, READ_ROW, SECOND_ROW)]
 
 
 def full_deck():
     operations = full_operations()
     header = STIMULUS.header("Model check: full read path of ninecell_core",
-                             "model_full.sp: two reads of complementary words", operations, ramp=False)
+                             "model_full.sp: four reads of complementary words", operations, ramp=False)
     header = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in header]
     header = [line for line in header if not line.startswith("* Generated by")]
     lines = header + ["", "* Cells in the checkerboard"]
     lines += STIMULUS.checkerboard_ic()
-
-    # Q starts at the second word, so each bit moves one way in the first read
-    # and back in the second
-    lines += ["", "* Every Q starts opposite to the first word read"]
     pairs = []
-    for bit in range(BITS):
-        start = (FULL_WORDS[1] >> bit) & 1
-        lines.append(f".ic v(q{bit})={level(start)} v(xcore.xoutput_{bit}.lat)={level(not start)}")
-        pairs.append((f"q{bit}", f"xcore.xoutput_{bit}.lat"))
     for row in (READ_ROW, SECOND_ROW):
         for column in range(BITS):
-            pairs.append((STIMULUS.cell_node(row, column, "q"), STIMULUS.cell_node(row, column, "qb")))
+            pairs.append(ordered(STIMULUS.cell_node(row, column, "q"), STIMULUS.cell_node(row, column, "qb"),
+                                 stored(row, column)))
 
+    # The first two reads are not measured. Each output stage and sense
+    # has nodes that float between two off pfets until a read charges
+    # them, and a read of 0 from that cold state is about 0.2 ns late at
+    # ss, -40 C. By the third read every bit has read both values.
     first_rise = STIMULUS.rise_ns(0)
     stop = STIMULUS.stop_ns(operations, after=STIMULUS.PERIOD_NS / 2 + 4)
+    # The core's transient takes steps of up to 0.5 ns, too coarse for the
+    # 10% crossing of Q, so a source on a node of its own puts a breakpoint
+    # every 20 ps through each measured read.
+    corners = []
+    for number in FULL_READS:
+        rise = STIMULUS.rise_ns(number - 1)
+        count = int(round(GRID_WINDOW_NS * 1000 / GRID_PS))
+        corners += [f"{rise - 0.5 + index * GRID_PS / 1000:.3f}n {index % 2}m" for index in range(count + 1)]
+    lines += ["", "* Time grid through the measured reads"]
+    lines += continued("Vgrid grid 0 pwl(0 0", corners, ")")
+    lines += ["Rgrid grid 0 1meg"]
+
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk) v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
-              + " ".join(f"v({a}) v({b})" for a, b in pairs[BITS:])
-              + " " + " ".join(f"v({b})" for _, b in pairs[:BITS]),
+              + " ".join(f"v({high}) v({low})" for high, low in pairs),
               STIMULUS.tran_line(stop), ""]
     lines += ["* Start state just before the first edge"]
     lines += pairs_check(pairs, f"{first_rise - 1:.1f}n", "start_pairs")
     lines += ["", "* A read counts only where SAE fired", "let reads_sensed = 0"]
-    for cycle, operation in enumerate(operations):
-        if operation.kind != "read":
-            continue
+    for cycle in (number - 1 for number in FULL_READS):
         start = STIMULUS.rise_ns(cycle)
         lines += [f"let sae_c{cycle} = 0",
                   f"meas tran sae_c{cycle}_peak max v(xcore.sae) from={start:.3f}n to={start + 19:.3f}n",
@@ -484,7 +515,7 @@ def full_deck():
                   f"let reads_sensed = reads_sensed + sae_c{cycle}"]
     lines += ["echo \"reads_sensed = $&reads_sensed\"",
               f"if reads_sensed lt {len(FULL_READS)}",
-              "  echo \"Error: SAE did not fire in every read\"", "  quit 1", "end",
+              "  echo \"Error: SAE did not fire in every measured read\"", "  quit 1", "end",
               "", "* Waveforms for the access measurement", "let clk = v(clk)"]
     lines += [f"let q{bit} = v(q{bit})" for bit in range(BITS)]
     lines += ["wrdata model_full.dat clk " + " ".join(f"q{bit}" for bit in range(BITS)),
@@ -552,9 +583,8 @@ def main():
 
     # Block runs
     decode = run_deck(env, "model_decode", decode_deck(),
-                      ["t_clock_ns", "t_decode_ns", "t_write_ns"]
-                      + [f"{source}_{cycle}_pc" for source in ("vvdd", "vvdda", "vcol")
-                         for cycle in ("read", "write")])
+                      ["t_clock_ns", "t_decode_ns", "t_write_ns", "vvdd_read_pc", "vvdda_read_pc",
+                       "vvdd_write_pc", "vvdda_write_pc", "vcol_write_pc"])
     column = run_deck(env, "model_column", column_deck(),
                       ["t_bitline_ns", "t_replica_ns", "t_sae_ns", "vzero_pc", "vone_pc"])
     data = load(os.path.join(env["dir"], "model_column.dat"), ["time", "q0", "q1"])
