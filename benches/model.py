@@ -347,8 +347,8 @@ def column_deck():
         lines.append(f".ic v(q{column})={level(start)} v(xoutput_{column}.lat)={level(not start)}")
         pairs.append(ordered(f"q{column}", f"xoutput_{column}.lat", start))
     lines += ["* The capture stack's middle node and the sense header's node float",
-              "* between two off pfets in standby. Both start at VDD, where any",
-              "* earlier read leaves them, rather than where leakage would put them."]
+              "* between two off pfets in standby. Both start at VDD, where a read",
+              "* of 0 leaves them."]
     lines += [f".ic v(xoutput_{column}.cp_p)={{vdd}} v(xsense_{column}.vsp)={{vdd}}" for column in range(BITS)]
     lines += [".ic v(xsense_replica.vsp)={vdd}", ""]
 
@@ -482,10 +482,9 @@ def full_deck():
             pairs.append(ordered(STIMULUS.cell_node(row, column, "q"), STIMULUS.cell_node(row, column, "qb"),
                                  stored(row, column)))
 
-    # The first two reads are not measured. Each output stage and sense
-    # has nodes that float between two off pfets until a read charges
-    # them, and a read of 0 from that cold state is about 0.2 ns late at
-    # ss, -40 C. By the third read every bit has read both values.
+    # The first two reads are not measured. They take every output stage
+    # and sense through a read of each value, so that the measured reads
+    # start from the state that operation leaves, as in read_access.
     first_rise = STIMULUS.rise_ns(0)
     stop = STIMULUS.stop_ns(operations, after=STIMULUS.PERIOD_NS / 2 + 4)
     # The core's transient takes steps of up to 0.5 ns, too coarse for the

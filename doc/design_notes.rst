@@ -13,7 +13,7 @@ ikat-ninecell design notes
 Each failure below was met in simulation while the transistor-level core
 was designed. Figures come from `signoff sim` runs and name the bench and
 corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
-estimated wire loads on the array, and 1.22 and 1.23 with bitcell9t and
+estimated wire loads on the array, and 1.22 to 1.25 with bitcell9t and
 replica9t extracted from the drawn layout.
 
 1.1 Skewed corners are named by the nfet first
@@ -290,6 +290,32 @@ gives 4.25 ns and adds about 50 nA of off current a stage at ff, 1.95 V,
 125 C, where the macro now draws 2.78 uA with CLK low. Q falling was then
 the last edge of both measured reads, but a 2 um pull-down gave 4.249 ns
 and was not kept.
+
+1.24 Model bench ran without signoff's ngspice settings
+--------------------------------------------------------
+
+The model bench first wrote a .spiceinit of its own into the run folder
+to hold ngspice to one thread. ngspice reads only the first .spiceinit
+that it finds, so this one hid the file that signoff names through
+SPICE_USERINIT_DIR, which also selects HSPICE compatibility. The full
+read path then cost about 73 s of one thread a 20 ns cycle at tt, against
+about 10 s with signoff's settings, and the bench took 6.2 minutes at tt.
+The bench now writes no .spiceinit and stops when SPICE_USERINIT_DIR is
+not set.
+
+1.25 Full read path timed on 0.5 ns steps
+-----------------------------------------
+
+The model bench's full read path first used the transient of the
+whole-core benches, whose steps may grow to 0.5 ns. At ss, 1.35 V, -40 C
+the solver took points 3.79, 4.28 and 4.69 ns after the clock edge while
+Q fell, so the 10% crossing was interpolated across one step. The full
+path gave 4.40 to 4.47 ns and SAE to Q came to 0.71 ns, where the column
+run, on 20 ps steps, gave 0.55 ns. A source on a node of its own now puts
+a breakpoint every 20 ps through each measured read, and the block runs
+take steps of at most 20 ps. The full path then gave 1.517 ns at tt and
+4.237 ns at ss, 1.35 V, -40 C, against 1.526 ns and 4.238 ns from the
+model. The read_access deck uses the same 0.5 ns ceiling.
 
 2. Layout failures
 ==================
