@@ -13,8 +13,9 @@ ikat-ninecell design notes
 Each failure below was met in simulation while the transistor-level core
 was designed. Figures come from `signoff sim` runs and name the bench and
 corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
-estimated wire loads on the array, and 1.22 to 1.25 with bitcell9t and
-replica9t extracted from the drawn layout.
+estimated wire loads on the array, and 1.22, 1.23, 1.25 and 1.26 with
+bitcell9t and replica9t extracted from the drawn layout. Section 1.24 was
+met in the logic benches of the March C- engine in Icarus and Verilator.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -291,7 +292,20 @@ gives 4.25 ns and adds about 50 nA of off current a stage at ff, 1.95 V,
 the last edge of both measured reads, but a 2 um pull-down gave 4.249 ns
 and was not kept.
 
-1.24 Model bench ran without signoff's ngspice settings
+1.24 Reset released on the engine's own clock edge
+--------------------------------------------------
+
+The March C- bench first released RST_N by a nonblocking assignment on
+the falling CLK edge, which is the edge on which the engine's registers
+move. Icarus kept the engine in reset on that edge and Verilator did not,
+so every case ended after 165 cycles in Icarus and 164 in Verilator. The
+verdicts agreed, but a bench whose order of events differs between the
+two simulators could hide a real difference. The bench now moves every
+input 1 ns after CLK falls, and both simulators give 165 cycles. The
+engine takes the release of RST_N through two registers before its first
+access, so a release close to the edge only delays the start.
+
+1.25 Model bench ran without signoff's ngspice settings
 --------------------------------------------------------
 
 The model bench first wrote a .spiceinit of its own into the run folder
@@ -303,7 +317,7 @@ about 10 s with signoff's settings, and the bench took 6.2 minutes at tt.
 The bench now writes no .spiceinit and stops when SPICE_USERINIT_DIR is
 not set.
 
-1.25 Full read path timed on 0.5 ns steps
+1.26 Full read path timed on 0.5 ns steps
 -----------------------------------------
 
 The model bench's full read path first used the transient of the
