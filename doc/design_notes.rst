@@ -13,11 +13,12 @@ ikat-ninecell design notes
 Each failure below was met in simulation while the transistor-level core
 was designed. Figures come from `signoff sim` runs and name the bench and
 corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
-estimated wire loads on the array, and 1.22 and 1.23 with bitcell9t and
-replica9t extracted from the drawn layout. Section 1.24 was met in the
-logic benches of the March C- engine in Icarus and Verilator. Sections
-1.25 to 1.27 come from the flow of the engine and test mux (make flow)
-and its Liberty timing.
+estimated wire loads on the array, and 1.22, 1.23, 1.28 and 1.29 with
+bitcell9t and replica9t extracted from the drawn layout. Section 1.24 was
+met in the logic benches of the March C- engine in Icarus and Verilator.
+Sections 1.25 to 1.27 come from the flow of the engine and test mux (make
+flow) and its Liberty timing, and 1.30 from the setup_hold bench with the
+mapped test mux in front of the latches.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -340,9 +341,34 @@ gives a setup slack of -4.11 ns on the routed block (Q to
 BIST_FAIL_ADDR). Synthesis with the slow Liberty, a shorter ABC target or
 no barred cells left the path 4.5 to 5.7 ns short in OpenSTA on the
 synthesised netlist with an ideal clock, so the mapping is not the cause.
-The compare has to move to a later edge. At the next rising edge Q is
-still that of the read, because a following read changes it only after
-that edge, and the path then has 14 ns. This is open.
+The compare now samples at the next rising edge, where Q is still that of
+the read, because a following read changes it only after that edge. The
+path then has 14 ns, and make flow gives a setup slack of 2.43 ns.
+1.28 Model bench ran without signoff's ngspice settings
+--------------------------------------------------------
+
+The model bench first wrote a .spiceinit of its own into the run folder
+to hold ngspice to one thread. ngspice reads only the first .spiceinit
+that it finds, so this one hid the file that signoff names through
+SPICE_USERINIT_DIR, which also selects HSPICE compatibility. The full
+read path then cost about 73 s of one thread a 20 ns cycle at tt, against
+about 10 s with signoff's settings, and the bench took 6.2 minutes at tt.
+The bench now writes no .spiceinit and stops when SPICE_USERINIT_DIR is
+not set.
+
+1.29 Full read path timed on 0.5 ns steps
+-----------------------------------------
+
+The model bench's full read path first used the transient of the
+whole-core benches, whose steps may grow to 0.5 ns. At ss, 1.35 V, -40 C
+the solver took points 3.79, 4.28 and 4.69 ns after the clock edge while
+Q fell, so the 10% crossing was interpolated across one step. The full
+path gave 4.40 to 4.47 ns and SAE to Q came to 0.71 ns, where the column
+run, on 20 ps steps, gave 0.55 ns. A source on a node of its own now puts
+a breakpoint every 20 ps through each measured read, and the block runs
+take steps of at most 20 ps. The full path then gave 1.517 ns at tt and
+4.237 ns at ss, 1.35 V, -40 C, against 1.526 ns and 4.238 ns from the
+model. The read_access deck uses the same 0.5 ns ceiling.
 
 2. Layout failures
 ==================
