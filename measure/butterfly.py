@@ -24,16 +24,17 @@ def rotate(q, qb):
     return (q - qb) / np.sqrt(2.0), (q + qb) / np.sqrt(2.0)
 
 
-def lobe_sides(first, second):
-    """Return the sides of the largest squares in the two lobes, in volts.
+def lobe_squares(first, second):
+    """Return the largest square in each of the two lobes.
 
     Each curve is a pair of arrays (q, qb), one from each half of the
     butterfly. Turned by 45 degrees, a falling transfer curve is single
     valued, and the square in a lobe has its diagonal where the gap
     between the curves is widest. A lobe is a run of gap of one sign
     between two points where the curves meet, so the open ends of a
-    monostable pair count as no lobe. The first side is for the lobe
-    where Q is low, and a closed lobe gives 0.
+    monostable pair count as no lobe. Each square is (side, q, qb) in
+    volts, with (q, qb) its lower left corner, the first for the lobe
+    where Q is low, and a closed lobe gives None.
     """
     turned = []
     for name, (q, qb) in (("first", first), ("second", second)):
@@ -56,7 +57,7 @@ def lobe_sides(first, second):
     # Runs of one sign, bounded where the curves meet
     sign = np.sign(gap)
     sign[np.abs(gap) <= MEET_V] = 0
-    sides = [0.0, 0.0]
+    squares = [None, None]
     start = 0
     while start < len(u):
         end = start
@@ -66,9 +67,22 @@ def lobe_sides(first, second):
         if enclosed:
             peak = start + int(np.argmax(np.abs(gap[start:end + 1])))
             lobe = 0 if u[peak] < 0 else 1
-            sides[lobe] = max(sides[lobe], abs(gap[peak]) / np.sqrt(2.0))
+            side = abs(gap[peak]) / np.sqrt(2.0)
+            if squares[lobe] is None or side > squares[lobe][0]:
+                # Lower end of the diagonal, back in (q, qb)
+                v_low = min(np.interp(u[peak], u_first, v_first), np.interp(u[peak], u_second, v_second))
+                squares[lobe] = (side, (u[peak] + v_low) / np.sqrt(2.0), (v_low - u[peak]) / np.sqrt(2.0))
         start = end + 1
-    return tuple(sides)
+    return tuple(squares)
+
+
+def lobe_sides(first, second):
+    """Return the sides of the largest squares in the two lobes, in volts.
+
+    The first side is for the lobe where Q is low, and a closed lobe
+    gives 0.
+    """
+    return tuple(0.0 if square is None else square[0] for square in lobe_squares(first, second))
 
 
 def snm(first, second):

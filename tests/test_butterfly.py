@@ -60,6 +60,33 @@ def test_mirrored_pair_has_its_small_lobe_at_q_high():
     assert sides == pytest.approx((LARGE_LOBE, SMALL_LOBE), abs=1e-9)
 
 
+
+def distance_to_curve(point, curve_pair):
+    """Shortest distance from point to the polyline through curve_pair."""
+    points = np.column_stack(curve_pair)
+    starts, ends = points[:-1], points[1:]
+    along = ends - starts
+    length = np.maximum(np.sum(along * along, axis=1), 1e-30)
+    share = np.clip(np.sum((np.asarray(point) - starts) * along, axis=1) / length, 0.0, 1.0)
+    nearest = starts + share[:, None] * along
+    return float(np.min(np.hypot(*(nearest - np.asarray(point)).T)))
+
+
+@pytest.mark.parametrize("first, second", [
+    ("butterfly_forward.dat", "butterfly_reverse.dat"),
+    ("butterfly_reverse.dat", "butterfly_forward.dat"),
+])
+def test_squares_sit_between_the_curves(first, second):
+    forward, reverse = curve(first), curve(second)
+    squares = butterfly.lobe_squares(forward, reverse)
+    assert [square[0] for square in squares] == pytest.approx([SMALL_LOBE, LARGE_LOBE], abs=1e-9)
+    for lobe, (side, q, qb) in enumerate(squares):
+        low, high = (q, qb), (q + side, qb + side)
+        assert (q < qb) == (lobe == 0)
+        on_forward = (distance_to_curve(low, forward), distance_to_curve(high, reverse))
+        on_reverse = (distance_to_curve(low, reverse), distance_to_curve(high, forward))
+        assert max(on_forward) < 1e-9 or max(on_reverse) < 1e-9
+
 def test_single_crossing_gives_closed_lobes():
     sweep = np.linspace(0, 0.1, 51)
     forward = (sweep, 0.04 - 0.2 * sweep)
