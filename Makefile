@@ -31,7 +31,7 @@ CROSSING_NOMINAL := leakage decoder read_access write_time
 SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125
 
 .PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
-        crossings setup-hold setup-hold-fast-cold stuck-rwl clean
+        crossings setup-hold setup-hold-fast-cold stuck-rwl datasheet-runs plots clean
 
 all: netlists
 
@@ -146,6 +146,21 @@ stuck-rwl:
 	cd build/stuck-rwl && patch -p1 < tests/faults/stuck_rwl.patch && python3 spice/core.py && $(MAKE) layout
 	cd build/stuck-rwl && signoff sim $(CONFIG) function --corner tt --out build/function 2>&1 | tee ../../runs/stuck_rwl_tt.log
 	grep -E '^(reads_sensed|bits_read|bits_correct) = ' build/stuck-rwl/build/function/spec/function/tt/run.log | tee -a runs/stuck_rwl_tt.log
+
+# Runs behind the datasheet, two simulations at a time
+DATASHEET := build/datasheet
+
+datasheet-runs: netlists layout
+	mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) snm --corner sf --samples 0 --out $(DATASHEET)/snm
+	signoff sim $(CONFIG) read_access --corner ss -j 2 --out $(DATASHEET)/read_ss
+	signoff sim $(CONFIG) read_access --corner ss --at vdd=1.35,1.5,1.65,1.8,1.95 --at temp=-40 \
+	    -j 2 --out $(DATASHEET)/supply_ss
+	signoff sim $(CONFIG) read_access --corner tt,ff,sf,fs -j 2 --out $(DATASHEET)/read_corners
+
+# Datasheet plots from those runs, committed under doc/
+plots: venv
+	$(PYTHON) doc/plots.py --snm $(DATASHEET)/snm --read $(DATASHEET)/read_ss --supply $(DATASHEET)/supply_ss
 
 clean:
 	rm -rf build
