@@ -1,0 +1,376 @@
+..
+   ---------------------------------------------------------------
+   datasheet.rst: ikat-ninecell 16x16 9T SRAM macro datasheet
+   ---------------------------------------------------------------
+
+=========================
+ikat-ninecell datasheet
+=========================
+
+1. Design
+=========
+
+ikat-ninecell is a 16-word by 16-bit synchronous SRAM macro on SKY130
+(nfet_01v8 and pfet_01v8) for an always-on domain. Every bit is a
+read-decoupled 9T cell. A 6T core is written through WL, BL and BLB, and a
+separate read stack, gated by RWL and by the storage node QB, discharges a
+single-ended read bitline RBL. Reading never loads the storage nodes, so
+the read SNM stays close to the hold SNM.
+
+All 16 columns are written and read together, one operation per rising
+CLK edge, with no column multiplexer. Inputs pass transparent latches
+while CLK is low and are held from the edge, so the address is predecoded
+before the edge. A replica read bitline (RRBL) at the far end of the rows
+times the output stage, so a read ends as soon as the slowest data column
+has been sensed. Every pulse also ends at the falling CLK edge, so a
+stopped clock leaves the macro idle.
+
+The macro is built as shown below. The core is transistor level, and the
+March C- engine and test mux around it are synthesised logic. CLK and Q
+bypass the mux, and the path from the pins through the mux to the core is
+combinational.
+
+::
+
+                     +------------------------------ ninecell ------------------------------+
+    CEN, WEN, A, D ->|-----------------------> test mux ----> ninecell_core ---+------------|--> Q[15:0]
+    TM ------------->|-----------------------> select              ^          |            |
+                     |                           ^                 |          |            |
+    RST_N ---------->|----> march_cm ------------+ test side       |          |            |
+    BIST_DONE <------|<----   ^    ^                               |          |            |
+    BIST_PASS <------|<----   |    +------------------ Q ----------|----------+            |
+    BIST_FAIL_ADDR <-|<----   |                                    |                       |
+    CLK ------------>|--------+------------------------------------+                       |
+                     +----------------------------------------------------------------------+
+
+The core contains 22 input latches, the control, the row decoder with
+separate WL and RWL drivers, the 16 by 16 array with its replica column,
+16 write drivers, 17 read senses (16 on the data RBLs and one on RRBL) and
+16 output stages.
+
+A stored 1 keeps the read stack off, so RBL stays high and the sense
+output SO stays low. The output stage drives Q to the complement of SO.
+The core contains no feedback amplifier and no self-biased block, so no
+stability or start-up figure applies.
+
+Each figure in this datasheet names the run that gave it and its view.
+Extracted cells means that bitcell9t and replica9t are simulated as
+extracted from the drawn layout (capacitance only) and the periphery from
+its schematic with estimated wire loads. Every bench that instantiates
+the two cells simulates them extracted. Extracted array means the whole
+assembled array extracted in its own sign-off configuration.
+
+2. Pins
+=======
+
+The macro's pins are listed in the next table. CEN, WEN, A and D are
+captured at the rising CLK edge, and the self-test outputs are registered
+on the falling edge.
+
+=================== ========= ====================================================================
+Pin                 Direction Function
+=================== ========= ====================================================================
+CLK                 input     clock, rising edge, 50 MHz nominal
+RST_N               input     reset of the March C- engine, active low
+TM                  input     test mode, high hands CEN, WEN, A and D to the engine
+CEN                 input     chip enable, active low
+WEN                 input     write enable, active low
+A[3:0]              input     word address
+D[15:0]             input     write data
+Q[15:0]             output    read data, held until the next read, undefined before the first read
+BIST_DONE           output    high once the self-test has ended
+BIST_PASS           output    high at the end of a self-test with no failing read
+BIST_FAIL_ADDR[3:0] output    address of the first failing read of the self-test
+VDD                 supply    periphery, 1.35 V to 1.95 V
+VDDA                supply    array cells and n-wells, tied to VDD in normal use
+VSS                 ground    array and periphery
+=================== ========= ====================================================================
+
+3. Operation and timing
+=======================
+
+3.1 Read
+--------
+
+A read is started by CEN low and WEN high at the rising CLK edge. The
+latches close, the precharge is released and the selected RWL rises. The
+read bitline of every cell that holds 0 discharges and its sense trips.
+RRBL falls later, its sense raises DONE, and DONE pulses SAE, which loads
+the output stages. Q then holds the word read until the next read
+completes. Q is undefined after power-up until the first read.
+
+Read access is the time from CLK at the pin crossing VDD/2 to the last Q
+bit entering, and staying within, 10% of its rail, with 10 fF on each Q
+and CLK driven through 50 ohm with 100 ps edges. The last read of the
+read_access bench at ss, 1.35 V, -40 C is shown below (read_access run of
+the `make datasheet-runs` commands at commit c7cdc91, extracted cells).
+Word 15 is read, RBL0 holds for a stored 1 and RBL1 discharges for a
+stored 0. The dotted line marks Q0 and Q1 within 10% of their rails, and
+the traces join the simulator's own time points.
+
+.. image:: read_path.png
+   :width: 800
+
+3.2 Write
+---------
+
+A write is started by CEN low and WEN low at the rising CLK edge. The
+write drivers are enabled at the edge and WE raises the selected WL. WL
+stays high until the write timer expires or CLK falls, whichever comes
+first. The write drivers are released only after every WL is low, so a
+written cell never sees its 0 bitline pulled up while WL is still on. A
+write leaves Q unchanged.
+
+3.3 Standby
+-----------
+
+With CEN high at the rising edge nothing is pulsed. Every RBL and both
+write bitlines are held at VDD and all wordlines are low. CLK may be
+stopped low or high. The control state is cleared while CLK is low, so
+after power-up the first falling edge, or a start with CLK low, leaves
+the macro idle. The standby current is given in section 5.
+
+3.4 Test mode
+-------------
+
+With TM high, CEN, WEN, A and D of the core come from the March C- engine
+through the test mux. The release of RST_N is taken through two
+registers, so a release close to a clock edge only delays the start. The
+engine then runs March C- once over the 16 words, with data words of all
+zeros and all ones:
+
+- write 0 to every word,
+- upwards, read 0 and write 1, then read 1 and write 0,
+- downwards, read 0 and write 1, then read 1 and write 0,
+- read 0 from every word.
+
+This takes 160 accesses, one a cycle. The engine's registers move on the
+falling CLK edge, so the core's inputs change half a cycle away from the
+rise that captures them, and each read is checked on Q 10 ns after its
+rise. A Q that is unknown counts as a failure. At the end BIST_DONE rises,
+BIST_PASS is set if no read failed, and BIST_FAIL_ADDR holds the address
+of the first failing read. The outputs hold until RST_N is asserted.
+
+Note that the engine runs whenever RST_N is high, whatever the level of
+TM. RST_N is therefore held low outside test mode to keep the engine idle.
+
+3.5 Timing
+----------
+
+The clock runs at 50 MHz (20 ns cycle, 10 ns high). No other cycle time
+has been simulated.
+
+The whole-core figures of the next table come from the CI run of commit
+e71fe0d on extracted cells. The function rows write a checkerboard and
+its inverse through the core and read them back, and a read counts only
+in a cycle in which SAE fired.
+
+================================================ ========== ======== ====================
+Figure                                           Limit      Worst    Where
+================================================ ========== ======== ====================
+Checkerboard and inverse, bits correct           512 of 512 512      every corner
+Write, WL rise to storage-node flip              3 ns       0.78 ns  ss, 1.35 V, -40 C
+Written cell holds its state 2 ns after WL falls pass       pass     every corner, 1.35 V
+CLK to the selected RWL at the replica column    1.4 ns     1.331 ns ss, 1.35 V, -40 C
+================================================ ========== ======== ====================
+
+The read access at 1.35 V, the supply at which it is specified, is given
+in ns in the next table for each corner (read_access runs of the
+`make datasheet-runs` commands at commit c7cdc91, extracted cells). The
+limit is 6 ns, and the stretch target of 4 ns is missed at ss, -40 C.
+
+======= ======= =======
+Corner  -40 C   125 C
+======= ======= =======
+tt      3.34    2.90
+ss      4.25    3.60
+ff      2.59    2.33
+sf      3.57    2.73
+fs      3.36    3.10
+======= ======= =======
+
+Read access against supply at ss, -40 C is plotted below (supply sweep
+of the `make datasheet-runs` commands at commit c7cdc91, extracted
+cells).
+
+.. image:: access_supply.png
+   :width: 800
+
+Setup and hold of each input are given in the next table, in ns, at each
+corner's own supply and temperature (tt 1.8 V, 27 C, ss and sf 1.35 V,
+-40 C, ff and fs 1.95 V, 125 C). The ss and sf columns come from the CI
+run of commit e71fe0d and the tt, ff and fs columns from
+`make setup-hold` at commit 60b3d8e, whose circuits and views are the
+same, all on extracted cells. The limit is 0.5 ns, and a negative setup
+means that the input may change after the edge.
+
+======================= ======= ======= ======= ======= =======
+Figure (ns)             tt      ss      ff      sf      fs
+======================= ======= ======= ======= ======= =======
+Address setup           0.02    0.17    0.02    0.19    0.03
+Address hold            0.13    0.38    0.09    0.36    0.11
+Data setup              -0.05   -0.06   -0.05   -0.03   -0.06
+Data hold               0.14    0.39    0.11    0.38    0.11
+CEN and WEN setup       0.05    0.34    0.03    0.38    0.05
+CEN and WEN hold        0.14    0.39    0.11    0.38    0.11
+======================= ======= ======= ======= ======= =======
+
+An input is judged on a write and a read of word 10 next to word 5, with
+every address pin moving. The operation is correct when the cells take
+the right value, no other WL or RWL rises above 10% of VDD, and the
+selected line reaches 50% at most 50 ps later than with the input in good
+time. The search steps are 16 ps. These figures are taken at the core's
+pins, without the test mux ahead of the latches. The search at ff,
+1.95 V, -40 C has not run to its end, because every operating point
+there needs true gmin stepping.
+
+4. Margins
+==========
+
+The cell and read-path margins are given in the next table, from the CI
+run of commit e71fe0d on extracted cells. Read SNM and write margin are
+the mean minus 3 sigma of 40 fixed-seed mismatch samples at every corner.
+The replica margin is the time from the last data sense trip to SAE, over
+40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
+0.2222 of a positive mean puts the mean minus 4.5 sigma at or above zero,
+which covers a 4-sigma-slow cell against a 2-sigma-fast replica.
+
+================================== ========== ======== ===================
+Figure                             Limit      Worst    Where
+================================== ========== ======== ===================
+Read SNM, RWL high                 200 mV min 400.4 mV sf, 1.35 V
+Write margin, bitline sweep        150 mV min 308.0 mV fs, 1.35 V
+Replica margin, mean               0 ps min   782 ps   sf, 1.35 V, 125 C
+Replica margin, sigma over mean    0.2222 max 0.122    fs, 1.35 V, -40 C
+Output stage holds the value read  pass       pass     240 samples
+================================== ========== ======== ===================
+
+The read butterfly at sf, 1.35 V, -40 C is shown below with the largest
+square of each lobe (snm run of the `make datasheet-runs` commands at
+commit c7cdc91, bitcell9t extracted). It is the nominal sample of that
+corner, without mismatch, so its squares are larger than the mean minus
+3 sigma in the table.
+
+.. image:: butterfly.png
+   :width: 800
+
+5. Standby current
+==================
+
+The standby currents are given in the next table, from the CI run of
+commit e71fe0d. The array's figure is per bit, with every line at its
+standby level, taken from the worse of all 0 and all 1 stored. The
+macro's figures are drawn from VDD and VDDA together with CEN high and
+CLK stopped, and are held to the array's limit of 50 nA a bit applied to
+all 256 bits.
+
+======================== ======== ========= ================== ===============
+Figure                   Limit    Value     Where              View
+======================== ======== ========= ================== ===============
+Array, per bit           50 nA    0.481 nA  ff, 1.95 V, 125 C  extracted array
+Macro, CLK stopped low   12.8 uA  2.78 uA   ff, 1.95 V, 125 C  extracted cells
+Macro, CLK stopped high  12.8 uA  2.06 uA   ff, 1.95 V, 125 C  extracted cells
+Macro, CLK stopped low   12.8 uA  0.41 uA   tt, 1.8 V, 27 C    extracted cells
+Macro, CLK stopped high  12.8 uA  0.27 uA   tt, 1.8 V, 27 C    extracted cells
+======================== ======== ========= ================== ===============
+
+Most of the macro's standby current flows in the periphery. The pull-ups
+that switch in every access sit behind shared headers that are off in
+standby, and the clock and LEN drivers stay on the supply at L = 0.18,
+because with CLK stopped high a gated clock path would leave the latches
+open.
+
+6. Supply power and energy
+==========================
+
+The supply power with reads and writes alternating at 50 MHz is given in
+the next table, from the CI run of commit e71fe0d on extracted cells,
+against a limit of 1 mW. It is drawn from VDD and VDDA together and
+averaged over eight whole cycles, one access a cycle. The energy per
+access is that power multiplied by the 20 ns cycle, which makes it the
+mean over a read cycle and a write cycle.
+
+=========================== ========= ================
+Figure                      Value     Where
+=========================== ========= ================
+Supply power                0.244 mW  tt, 1.8 V, 27 C
+Energy per access           4.88 pJ   tt, 1.8 V, 27 C
+=========================== ========= ================
+
+7. Data retention voltage
+=========================
+
+The data retention voltage is the lowest VDDA at which both lobes of the
+hold butterfly of bitcell9t stay open, stepped down by 25 mV with the
+bitlines at VDD. Its stretch target is 0.8 V at 27 C, typical. The next
+table gives the typical figure from the CI run of commit e71fe0d and the
+highest figures of the 13 crossings of process, supply and temperature
+from `make crossings` at commit bfd05c5, all on the extracted cell.
+
+============================================================ =======
+Where                                                        Value
+============================================================ =======
+tt, 1.8 V, 27 C, nominal                                     0.175 V
+sf, 1.35 V and 1.95 V, -40 C, nominal                        0.500 V
+sf, 1.35 V and 1.95 V, -40 C, worst of 3 mismatch samples    0.525 V
+============================================================ =======
+
+VDDA is tied to VDD in normal use. A retention mode that lowers VDDA
+through a header is not built.
+
+8. Area and layout
+==================
+
+The array is drawn in Magic from the kit's device generators under the
+ordinary logic rules. In the CI run of commit e71fe0d it was clean in
+KLayout's DRC deck and Magic's full rules, and netgen LVS matched 2,448
+devices and 83 ports. The sizes on the cells' frames are given in the
+next table.
+
+========================= ================ ========
+Item                      Size (um)        Area
+========================= ================ ========
+bitcell9t                 4.50 x 4.38      19.7 um2
+replica9t                 3.20 x 4.38      14.0 um2
+Array with replica column 81.6 x 70.6      5,760 um2
+Array, per bit                             22.5 um2
+========================= ================ ========
+
+Each row pitch of the replica column holds the active replica stack and
+two dummy stacks. The periphery is not drawn, so the area of the whole
+macro is not known yet. The bitcell, the replica stack and the array are
+shown below (`make png`).
+
+.. image:: bitcell9t.png
+   :width: 320
+
+.. image:: replica9t.png
+   :width: 240
+
+.. image:: array.png
+   :width: 800
+
+9. Views
+========
+
+The views delivered with the macro are listed in the next table.
+
+=========================== ========================================= ===================================================
+View                        Source                                    Use
+=========================== ========================================= ===================================================
+SPICE subcircuits           spice/, one hand-written block a file,    every bench, periphery with estimated wire loads
+                            array and core typed out by array.py
+                            and core.py
+Extracted leaf cells        bitcell9t and replica9t, drawn by         every bench that instantiates them, extracted by
+                            layout/array.tcl                          signoff (capacitance only)
+Extracted array             the array, drawn by layout/array.tcl      DRC, LVS and standby leakage of the array
+Real-number model           rtl/ninecell_model.sv                     system simulation, timing and energy from block
+                                                                      runs at the corner
+Engine and wrapper RTL      rtl/march_cm.sv, rtl/ninecell.sv          March C- engine, test mux and macro top
+Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine and test mux, timed at ss_n40C_1v35 and
+                                                                      ff_n40C_1v95 with a 5% derate
+=========================== ========================================= ===================================================
+
+The CI run of commit e71fe0d, from which most figures above come, ran
+before the model, the logic benches and the flow were added, so this
+datasheet gives no figure of them yet.

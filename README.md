@@ -271,6 +271,8 @@ too long for CI keep their output in runs/.
 | setup-hold-fast-cold    | setup and hold at ff, 1.95 V, -40 C (about 2.5 hours)                |
 | stuck-rwl               | function at tt with RWL5 held low in a copy (runs/stuck_rwl_tt.log)  |
 | march-tt                | transistor-level March C- at typical (runs/march_cm_tt.log)          |
+| datasheet-runs          | the snm and read_access runs behind the datasheet, into build/datasheet/ |
+| plots                   | redraws doc/butterfly.png, doc/read_path.png and doc/access_supply.png from those runs |
 
 The table below lists the source folders.
 
@@ -282,7 +284,7 @@ The table below lists the source folders.
 | measure/ | Python measurement of butterfly, write margin, leakage and access time       |
 | tests/   | pytest tests of the measurements, their cases, and the planted faults       |
 | signoff/ | sign-off configurations, the locked limits and the pending list             |
-| doc/     | design review findings, design notes, the crossings and the layout pictures |
+| doc/     | the datasheet with plots.py, which draws its plots, the design review findings, design notes, crossings and layout pictures |
 
 ## 5. Open items
 
