@@ -12,15 +12,15 @@ import tomllib
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.access import AccessError, access_times, rising_edges  # noqa: E402
-from measure.butterfly import CURVE, curve, lobe_squares  # noqa: E402
-from measure.datafile import DataError, load  # noqa: E402
+from measure.access import AccessError, access_times, rising_edges
+from measure.butterfly import CURVE, curve, lobe_squares
+from measure.datafile import DataError, load
 
 LIMITS = os.path.join(ROOT, "signoff", "ninecell.limits.toml")
 
