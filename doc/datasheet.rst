@@ -14,16 +14,16 @@ ikat-ninecell is a 16-word by 16-bit synchronous SRAM macro on SKY130
 (nfet_01v8 and pfet_01v8) for an always-on domain. Every bit is a
 read-decoupled 9T cell. A 6T core is written through WL, BL and BLB, and a
 separate read stack, gated by RWL and by the storage node QB, discharges a
-single-ended read bitline RBL. Reading never loads the storage nodes, so
-the read SNM stays close to the hold SNM.
+single-ended read bitline RBL. Reading does not load the storage nodes,
+and the read SNM stays close to the hold SNM.
 
 All 16 columns are written and read together, one operation per rising
 CLK edge, with no column multiplexer. Inputs pass transparent latches
-while CLK is low and are held from the edge, so the address is predecoded
-before the edge. A replica read bitline (RRBL) at the far end of the rows
-times the output stage, so a read ends as soon as the slowest data column
-has been sensed. Every pulse also ends at the falling CLK edge, so a
-stopped clock leaves the macro idle.
+while CLK is low and are held from the edge, which lets the address be
+predecoded before the edge. A replica read bitline (RRBL) at the far end
+of the rows times the output stage, and a read ends as soon as the
+slowest data column has been sensed. Each pulse also ends at the falling
+CLK edge, which leaves the macro idle when the clock stops.
 
 The macro is built as shown below. The core is transistor level, and the
 March C- engine and test mux around it are synthesised logic. CLK and Q
@@ -48,7 +48,7 @@ separate WL and RWL drivers, the 16 by 16 array with its replica column,
 16 write drivers, 17 read senses (16 on the data RBLs and one on RRBL) and
 16 output stages.
 
-A stored 1 keeps the read stack off, so RBL stays high and the sense
+A stored 1 keeps the read stack off. RBL then stays high and the sense
 output SO stays low. The output stage drives Q to the complement of SO.
 The core contains no feedback amplifier and no self-biased block, so no
 stability or start-up figure applies.
@@ -56,8 +56,8 @@ stability or start-up figure applies.
 Each figure in this datasheet names the run that gave it and its view.
 Extracted cells means that bitcell9t and replica9t are simulated as
 extracted from the drawn layout (capacitance only) and the periphery from
-its schematic with estimated wire loads. Every bench that instantiates
-the two cells simulates them extracted. Extracted array means the whole
+its schematic with estimated wire loads. The benches that instantiate
+the two cells simulate them extracted. Extracted array means the whole
 assembled array extracted in its own sign-off configuration.
 
 2. Pins
@@ -117,14 +117,14 @@ the traces join the simulator's own time points.
 A write is started by CEN low and WEN low at the rising CLK edge. The
 write drivers are enabled at the edge and WE raises the selected WL. WL
 stays high until the write timer expires or CLK falls, whichever comes
-first. The write drivers are released only after every WL is low, so a
-written cell never sees its 0 bitline pulled up while WL is still on. A
+first. The write drivers are released only after all WLs are low, to
+avoid pulling up the 0 bitline of a written cell while its WL is on. A
 write leaves Q unchanged.
 
 3.3 Standby
 -----------
 
-With CEN high at the rising edge nothing is pulsed. Every RBL and both
+With CEN high at the rising edge nothing is pulsed. The RBLs and the
 write bitlines are held at VDD and all wordlines are low. CLK may be
 stopped low or high. The control state is cleared while CLK is low, so
 after power-up the first falling edge, or a start with CLK low, leaves
@@ -135,18 +135,20 @@ the macro idle. The standby current is given in section 5.
 
 With TM high, CEN, WEN, A and D of the core come from the March C- engine
 through the test mux. The release of RST_N is taken through two
-registers, so a release close to a clock edge only delays the start. The
+registers, and a release close to a clock edge only delays the start. The
 engine then runs March C- once over the 16 words, with data words of all
 zeros and all ones:
 
 - write 0 to every word,
-- upwards, read 0 and write 1, then read 1 and write 0,
-- downwards, read 0 and write 1, then read 1 and write 0,
+- upwards, read 0 and write 1 at each word,
+- upwards, read 1 and write 0 at each word,
+- downwards, read 0 and write 1 at each word,
+- downwards, read 1 and write 0 at each word,
 - read 0 from every word.
 
 This takes 160 accesses, one a cycle. The engine's registers move on the
-falling CLK edge, so the core's inputs change half a cycle away from the
-rise that captures them, and each read is checked on Q 10 ns after its
+falling CLK edge. The core's inputs then change half a cycle away from
+the rise that captures them, and each read is checked on Q 10 ns after its
 rise. A Q that is unknown counts as a failure. At the end BIST_DONE rises,
 BIST_PASS is set if no read failed, and BIST_FAIL_ADDR holds the address
 of the first failing read. The outputs hold until RST_N is asserted.
@@ -221,15 +223,15 @@ the right value, no other WL or RWL rises above 10% of VDD, and the
 selected line reaches 50% at most 50 ps later than with the input in good
 time. The search steps are 16 ps. These figures are taken at the core's
 pins, without the test mux ahead of the latches. The search at ff,
-1.95 V, -40 C has not run to its end, because every operating point
-there needs true gmin stepping.
+1.95 V, -40 C has not run to its end, because each of its operating
+points there needs true gmin stepping.
 
 4. Margins
 ==========
 
 The cell and read-path margins are given in the next table, from the CI
 run of commit e71fe0d on extracted cells. Read SNM and write margin are
-the mean minus 3 sigma of 40 fixed-seed mismatch samples at every corner.
+the mean minus 3 sigma of 40 fixed-seed mismatch samples at each corner.
 The replica margin is the time from the last data sense trip to SAE, over
 40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
 0.2222 of a positive mean puts the mean minus 4.5 sigma at or above zero,
@@ -248,7 +250,7 @@ Output stage holds the value read  pass       pass     240 samples
 The read butterfly at sf, 1.35 V, -40 C is shown below with the largest
 square of each lobe (snm run of the `make datasheet-runs` commands at
 commit c7cdc91, bitcell9t extracted). It is the nominal sample of that
-corner, without mismatch, so its squares are larger than the mean minus
+corner, without mismatch, and its squares are larger than the mean minus
 3 sigma in the table.
 
 .. image:: butterfly.png
@@ -258,8 +260,8 @@ corner, without mismatch, so its squares are larger than the mean minus
 ==================
 
 The standby currents are given in the next table, from the CI run of
-commit e71fe0d. The array's figure is per bit, with every line at its
-standby level, taken from the worse of all 0 and all 1 stored. The
+commit e71fe0d. The array's figure is per bit, with all lines at their
+standby levels, taken from the worse of all 0 and all 1 stored. The
 macro's figures are drawn from VDD and VDDA together with CEN high and
 CLK stopped, and are held to the array's limit of 50 nA a bit applied to
 all 256 bits.
@@ -372,5 +374,5 @@ Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine and
 =========================== ========================================= ===================================================
 
 The CI run of commit e71fe0d, from which most figures above come, ran
-before the model, the logic benches and the flow were added, so this
-datasheet gives no figure of them yet.
+before the model, the logic benches and the flow were added. This
+datasheet therefore gives no figure of them yet.
