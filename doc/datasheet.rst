@@ -103,10 +103,10 @@ Read access is the time from CLK at the pin crossing VDD/2 to the last Q
 bit entering, and staying within, 10% of its rail, with 10 fF on each Q
 and CLK driven through 50 ohm with 100 ps edges. The last read of the
 read_access bench at ss, 1.35 V, -40 C is shown below (read_access run of
-the `make datasheet-runs` commands at commit c7cdc91, extracted cells).
-Word 15 is read, RBL0 holds for a stored 1 and RBL1 discharges for a
-stored 0. The dotted line marks Q0 and Q1 within 10% of their rails, and
-the traces join the simulator's own time points.
+`make datasheet-runs` at commit 65c8776, extracted cells). Word 15 is
+read, RBL0 holds for a stored 1 and RBL1 discharges for a stored 0. The
+dotted line marks Q0 and Q1 within 10% of their rails, and the traces
+join the simulator's own time points.
 
 .. image:: read_path.png
    :width: 800
@@ -177,9 +177,9 @@ CLK to the selected RWL at the replica column    1.4 ns     1.331 ns ss, 1.35 V,
 ================================================ ========== ======== ====================
 
 The read access at 1.35 V, the supply at which it is specified, is given
-in ns in the next table for each corner (read_access runs of the
-`make datasheet-runs` commands at commit c7cdc91, extracted cells). The
-limit is 6 ns, and the stretch target of 4 ns is missed at ss, -40 C.
+in ns in the next table for each corner (read_access runs of
+`make datasheet-runs` at commit 65c8776, extracted cells). The limit is
+6 ns, and the stretch target of 4 ns is missed at ss, -40 C.
 
 ======= ======= =======
 Corner  -40 C   125 C
@@ -192,8 +192,7 @@ fs      3.36    3.10
 ======= ======= =======
 
 Read access against supply at ss, -40 C is plotted below (supply sweep
-of the `make datasheet-runs` commands at commit c7cdc91, extracted
-cells).
+of `make datasheet-runs` at commit 65c8776, extracted cells).
 
 .. image:: access_supply.png
    :width: 800
@@ -248,10 +247,10 @@ Output stage holds the value read  pass       pass     240 samples
 ================================== ========== ======== ===================
 
 The read butterfly at sf, 1.35 V, -40 C is shown below with the largest
-square of each lobe (snm run of the `make datasheet-runs` commands at
-commit c7cdc91, bitcell9t extracted). It is the nominal sample of that
-corner, without mismatch, and its squares are larger than the mean minus
-3 sigma in the table.
+square of each lobe (snm run of `make datasheet-runs` at commit 65c8776,
+bitcell9t extracted). It is the nominal sample of that corner, without
+mismatch, and its squares are larger than the mean minus 3 sigma in the
+table.
 
 .. image:: butterfly.png
    :width: 800
