@@ -37,15 +37,24 @@ Rdone done_s done 50
 * ---------------------------------------------------------------
 * Periphery under test
 * ---------------------------------------------------------------
-Xlatch_cen cen len cenl vdd 0 input_latch
-Xlatch_wen wen len wenl vdd 0 input_latch
-Xlatch_a0  a0  len al0  vdd 0 input_latch
-Xlatch_a1  a1  len al1  vdd 0 input_latch
-Xlatch_a2  a2  len al2  vdd 0 input_latch
-Xlatch_a3  a3  len al3  vdd 0 input_latch
-Xlatch_d0  d0  len dl0  vdd 0 input_latch
+* Test mux of the wrapper with TM low, its engine side at reset levels.
+* CLK reaches the control through the mux's clock leg.
+.include spice/test_mux.spice
+Xmux 0 clk cen wen a0 a1 a2 a3 d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clk_core cen_core wen_core a0_core a1_core a2_core a3_core d0_core d1_core d2_core d3_core
++ d4_core d5_core d6_core d7_core d8_core d9_core d10_core d11_core d12_core d13_core
++ d14_core d15_core vdd 0 test_mux
 
-Xcontrol clk cenl wenl done pch_b re we wde sae len vdd 0 control
+Xlatch_cen cen_core len cenl vdd 0 input_latch
+Xlatch_wen wen_core len wenl vdd 0 input_latch
+Xlatch_a0  a0_core  len al0  vdd 0 input_latch
+Xlatch_a1  a1_core  len al1  vdd 0 input_latch
+Xlatch_a2  a2_core  len al2  vdd 0 input_latch
+Xlatch_a3  a3_core  len al3  vdd 0 input_latch
+Xlatch_d0  d0_core  len dl0  vdd 0 input_latch
+
+Xcontrol clk_core cenl wenl done pch_b re we wde sae len vdd 0 control
 
 Xdecoder al0 al1 al2 al3 we re
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -55,15 +55,19 @@ module ninecell_test (
   assign D_CORE   = TM ? T_D   : D;
 
   // Clock leg
-  // CLK passes a mux leg of its own, the same nand2b and nand2 gates that
-  // synthesis maps each data leg to, so the mux delay cancels in the setup
-  // and hold at the pins at every corner. The cells are instantiated
-  // because a mux of CLK with itself would be optimised away. The engine
-  // runs from the leg's output too, so the clock tree starts behind it.
+  // CLK passes a mux leg of its own, built of the nand2b and nand2 gates
+  // that synthesis maps each data leg to, so the mux delay largely cancels
+  // in the setup and hold at the pins at every corner. The leg drives the
+  // core's clock buffer and the engine's clock tree, so its gates are
+  // larger: with nand2b_1 and nand2_1 the core saw CLK 0.64 ns late at
+  // ss, 1.35 V, -40 C, against 0.40 ns from a data leg to a latch. The
+  // cells are instantiated because a mux of CLK with itself would be
+  // optimised away. The engine runs from the leg's output too, so the
+  // clock tree starts behind it.
   logic clock_pin_n;
   logic clock_test_n;
 
-  sky130_fd_sc_hd__nand2b_1 clock_pin (
+  sky130_fd_sc_hd__nand2b_2 clock_pin (
     .A_N (TM),
     .B   (CLK),
     .Y   (clock_pin_n)
@@ -75,7 +79,7 @@ module ninecell_test (
     .Y (clock_test_n)
   );
 
-  sky130_fd_sc_hd__nand2_1 clock_out (
+  sky130_fd_sc_hd__nand2_4 clock_out (
     .A (clock_test_n),
     .B (clock_pin_n),
     .Y (CLK_CORE)

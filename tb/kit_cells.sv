@@ -13,7 +13,15 @@ module sky130_fd_sc_hd__nand2_1 (
   assign Y = !(A && B);
 endmodule
 
-module sky130_fd_sc_hd__nand2b_1 (
+module sky130_fd_sc_hd__nand2_4 (
+  input  logic A,
+  input  logic B,
+  output logic Y
+);
+  assign Y = !(A && B);
+endmodule
+
+module sky130_fd_sc_hd__nand2b_2 (
   input  logic A_N,
   input  logic B,
   output logic Y

@@ -172,7 +172,7 @@ Magic's full rules, with netgen LVS matching 2,448 devices and 83 ports
 
 | Item                    | Size                                                   |
 |-------------------------|--------------------------------------------------------|
-| bitcell9t               | 4.50 x 4.38 um, 19.7 um2                               | extracted cells |
+| bitcell9t               | 4.50 x 4.38 um, 19.7 um2                               |
 | replica9t               | 3.20 x 4.38 um                                         |
 | Array with replica column | 81.6 x 70.6 um, 5,760 um2, 22.5 um2 a bit            |
 | Extracted wiring        | 2,122 fF over the whole array                          |
@@ -184,7 +184,7 @@ table shows.
 
 | Line   | Drawn wire a cell | Estimate a cell |
 |--------|-------------------|-----------------|
-| WL     | 1.42 fF           | 0.6 fF          | extracted cells |
+| WL     | 1.42 fF           | 0.6 fF          |
 | RWL    | 1.62 fF           | 0.6 fF          |
 | BL     | 1.13 fF           | 0.4 fF          |
 | RBL    | 1.15 fF           | 0.4 fF          |
@@ -263,7 +263,7 @@ too long for CI keep their output in runs/.
 
 | Target                  | Job                                                                  |
 |-------------------------|----------------------------------------------------------------------|
-| sim BENCH=b CORNER=c    | one bench at one corner                                              | extracted cells |
+| sim BENCH=b CORNER=c    | one bench at one corner                                              |
 | layout                  | Magic runs layout/array.tcl and writes build/gds/{bitcell9t,replica9t,array}.gds |
 | png                     | redraws doc/bitcell9t.png, doc/replica9t.png and doc/array.png       |
 | crossings               | the shortest benches at the 13 crossings of the ranges (runs/crossings.log) |
@@ -278,7 +278,7 @@ The table below lists the source folders.
 
 | Folder   | Contents                                                                    |
 |----------|-----------------------------------------------------------------------------|
-| spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core | extracted cells |
+| spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core |
 | layout/  | array.tcl draws the leaf cells and the array in Magic; plot.py draws their pictures |
 | benches/ | ngspice decks; stimulus.py, replica_column.py and leakage_deck.py generate the whole-core, replica and leakage decks |
 | measure/ | Python measurement of butterfly, write margin, leakage and access time       |
