@@ -370,6 +370,33 @@ take steps of at most 20 ps. The full path then gave 1.517 ns at tt and
 4.237 ns at ss, 1.35 V, -40 C, against 1.526 ns and 4.238 ns from the
 model. The read_access deck uses the same 0.5 ns ceiling.
 
+1.30 Test mux ate the setup time
+--------------------------------
+
+With the mapped test mux (nand2b_1 and nand2_1, TM low) in front of the
+latches and CLK still straight into the core, the setup_hold bench at
+ss, 1.35 V, -40 C gave an address setup of 0.61 ns and a CEN setup of
+0.73 ns, and 0.58 and 0.72 ns at sf, against 0.5 ns, with every hold at
+-0.06 to -0.02 ns. From the pin, the mux took 0.34 ns and the latch
+another 0.44 ns before CENL fell at ss. Sizing alone was tried on a
+one-run probe of the same circuit: the CEN and WEN enable stacks reordered
+with CENL nearest the output and widened, the latch's input and output
+devices widened and its data devices moved next to the storage node, and
+the predecoder's complement inverters and pull-ups widened. The widest
+latch loaded the mux so that the path from the pin to the enable came to
+0.95 ns against LEN at 0.49 ns, an estimated setup of 0.55 ns, and delaying RE
+instead would have broken the 1.4 ns row of CLK to RWL. CLK now reaches
+the core and the engine through a leg of the mux itself (rtl/ninecell.sv),
+so the mux delay largely cancels. With nand2b_1 and nand2_1 in the leg, as
+in each data leg, the leg drove the control's clock buffer and the
+engine's clock tree root, and CLK reached LEN 0.64 ns later than from the
+pin against 0.40 ns from a data leg to a latch. The read access at ss,
+1.35 V, -40 C came to 5.01 ns. The leg now uses nand2b_2 and nand2_4, and
+LEN is 0.45 ns later. At the macro's pins the setup_hold bench gives at
+ss an address setup of 0.17 ns, a CEN and WEN setup of 0.33 ns and every
+hold 0.36 ns or less, and at sf 0.19, 0.36 and 0.33 ns. The read access
+at ss, 1.35 V, -40 C is 4.83 ns against 4.25 ns without the wrapper.
+
 2. Layout failures
 ==================
 
