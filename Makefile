@@ -153,7 +153,7 @@ setup-hold: netlists layout
 
 setup-hold-fast-cold: netlists layout
 	mkdir -p runs
-	signoff sim $(CONFIG) setup_hold --corner ff --at vdd=1.95 --at temp=-40 \
+	signoff sim $(CONFIG) setup_hold_fast_cold --corner ff --at vdd=1.95 --at temp=-40 \
 	    --out build/setup-hold/ff_1.95_-40 2>&1 | tee runs/setup_hold_fast_cold.log
 
 # Function at typical with RWL5 held low in a copy, recorded in runs/

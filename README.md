@@ -21,9 +21,20 @@ column has been sensed.
 The core is transistor level throughout and is split into the blocks
 shown below. The cell array is drawn in Magic, and every bench simulates
 bitcell9t and replica9t as extracted from that layout, while the
-periphery is simulated from its schematic with estimated wire loads. The
-test wrapper (test mux and March C- engine) and the real-number model are
-not built yet.
+periphery is simulated from its schematic with estimated wire loads.
+
+The core sits in a wrapper (rtl/ninecell.sv) that holds a March C-
+engine (rtl/march_cm.sv) and a combinational test mux. TM high hands CEN,
+WEN, A and D of the core to the engine, which reports BIST_DONE,
+BIST_PASS and the first failing address. CLK reaches the core and the
+engine through a leg of the mux of its own, built of the same gates as
+the data legs, so the mux delay largely cancels in the setup and hold at
+the macro's pins. The engine and mux go through Yosys and the stock
+OpenROAD flow on sky130_fd_sc_hd (flow/), and the mapped mux, typed out
+as the kit's cells (spice/test_mux.spice), stands in front of the core in
+the function, power, read_access and setup_hold benches. A real-number
+SystemVerilog model of the core (rtl/ninecell_model.sv) takes its delays,
+standby current and energy from block runs at each corner.
 
 ```
             +--------------------------- ninecell_core ----------------------------+
@@ -52,19 +63,25 @@ of CEN would start an access without a clock edge.
 
 ## 2. Pins
 
-The core's pins are listed in the table below.
+The macro's pins are listed in the table below. The core has the same
+pins less RST_N, TM and the three self-test outputs.
 
-| Pin     | Direction | Function                                                        |
-|---------|-----------|-----------------------------------------------------------------|
-| CLK     | input     | clock, rising edge, 50 MHz nominal                              |
-| CEN     | input     | chip enable, active low, captured at CLK rise                   |
-| WEN     | input     | write enable, active low, captured at CLK rise                  |
-| A[3:0]  | input     | word address, captured at CLK rise                              |
-| D[15:0] | input     | write data, captured at CLK rise                                |
-| Q[15:0] | output    | read data, held until the next read, undefined before the first |
-| VDD     | supply    | periphery, 1.35 V to 1.95 V                                     |
-| VDDA    | supply    | array cells and n-wells, tied to VDD in normal use              |
-| VSS     | ground    | array and periphery                                             |
+| Pin                 | Direction | Function                                                        |
+|---------------------|-----------|-----------------------------------------------------------------|
+| CLK                 | input     | clock, rising edge, 50 MHz nominal                              |
+| CEN                 | input     | chip enable, active low, captured at CLK rise                   |
+| WEN                 | input     | write enable, active low, captured at CLK rise                  |
+| A[3:0]              | input     | word address, captured at CLK rise                              |
+| D[15:0]             | input     | write data, captured at CLK rise                                |
+| Q[15:0]             | output    | read data, held until the next read, undefined before the first |
+| TM                  | input     | test mode, high hands the core to the engine; moves while CLK is low |
+| RST_N               | input     | engine reset, active low                                        |
+| BIST_DONE           | output    | self-test ended                                                 |
+| BIST_PASS           | output    | self-test ended with no failing read                            |
+| BIST_FAIL_ADDR[3:0] | output    | address of the first failing read                               |
+| VDD                 | supply    | periphery, 1.35 V to 1.95 V                                     |
+| VDDA                | supply    | array cells and n-wells, tied to VDD in normal use              |
+| VSS                 | ground    | array and periphery                                             |
 
 ## 3. Results
 
@@ -238,12 +255,14 @@ above the 6 s budget. In the CI run the five function runs took 9.3 to
 
 ## 4. Use
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under
+The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog,
+Verilator with a C++ compiler, Yosys with its slang frontend, OpenROAD
+and the stock OpenROAD flow under FLOW_HOME, the SKY130 PDK under
 PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only a
 run of `signoff` that ends in SIGNOFF PASS is signed off. The macro's run
 ends in SIGNOFF OPEN, since the items of section 5 are still pending.
-Every make target that needs NumPy or pytest first builds build/venv from
-requirements.txt.
+Every make target that needs NumPy, matplotlib or pytest first builds
+build/venv from requirements.txt.
 
 The main job writes a checkerboard and its inverse through the whole core
 at the typical corner and prints bits_correct:
@@ -271,6 +290,8 @@ too long for CI keep their output in runs/.
 | setup-hold-fast-cold    | setup and hold at ff, 1.95 V, -40 C (about 2.5 hours)                |
 | stuck-rwl               | function at tt with RWL5 held low in a copy (runs/stuck_rwl_tt.log)  |
 | march-tt                | transistor-level March C- at typical (runs/march_cm_tt.log)          |
+| synth                   | Yosys alone on the engine and mux, for spice/test_mux.spice          |
+| flow                    | the engine and mux through Yosys and OpenROAD, timed at both corners |
 | datasheet-runs          | the snm and read_access runs behind the datasheet, into build/datasheet/ |
 | plots                   | redraws doc/butterfly.png, doc/read_path.png and doc/access_supply.png from those runs |
 
@@ -278,9 +299,12 @@ The table below lists the source folders.
 
 | Folder   | Contents                                                                    |
 |----------|-----------------------------------------------------------------------------|
-| spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core |
+| spice/   | one hand-written subcircuit a block; array.py and core.py generate the array and the core, and flow/test_mux_spice.py the mapped test mux |
+| rtl/     | March C- engine, wrapper with the test mux, real-number model of the core   |
+| tb/      | March C- testbench with planted faults, reset test, logic models of the instantiated kit cells |
+| flow/    | flow.py, the ORFS configuration, SDC and timing script of the engine and mux |
 | layout/  | array.tcl draws the leaf cells and the array in Magic; plot.py draws their pictures |
-| benches/ | ngspice decks; stimulus.py, replica_column.py and leakage_deck.py generate the whole-core, replica and leakage decks |
+| benches/ | ngspice decks; stimulus.py, replica_column.py and leakage_deck.py generate the whole-core, replica and leakage decks; model.py and logic.py are the model and logic benches |
 | measure/ | Python measurement of butterfly, write margin, leakage and access time       |
 | tests/   | pytest tests of the measurements, their cases, and the planted faults       |
 | signoff/ | sign-off configurations, the locked limits and the pending list             |
