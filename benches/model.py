@@ -448,19 +448,6 @@ def standby_deck():
 SECOND_ROW = READ_ROW - 1
 FULL_WORDS = [STIMULUS.checkerboard(READ_ROW), STIMULUS.checkerboard(SECOND_ROW)]
 FULL_READS = [3, 4]
-GRID_WINDOW_NS = 7.0
-
-
-def continued(first, words, last):
-    """A long SPICE line broken into continuation lines."""
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 78:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}"
-    return lines + [line + last]
 
 
 def full_operations():
@@ -488,17 +475,7 @@ def full_deck():
     # start from the state that operation leaves, as in read_access.
     first_rise = STIMULUS.rise_ns(0)
     stop = STIMULUS.stop_ns(operations, after=STIMULUS.PERIOD_NS / 2 + 4)
-    # The core's transient takes steps of up to 0.5 ns, too coarse for the
-    # 10% crossing of Q, so a source on a node of its own puts a breakpoint
-    # every 20 ps through each measured read.
-    corners = []
-    for number in FULL_READS:
-        rise = STIMULUS.rise_ns(number - 1)
-        count = int(round(GRID_WINDOW_NS * 1000 / GRID_PS))
-        corners += [f"{rise - 0.5 + index * GRID_PS / 1000:.3f}n {index % 2}m" for index in range(count + 1)]
-    lines += ["", "* Time grid through the measured reads"]
-    lines += continued("Vgrid grid 0 pwl(0 0", corners, ")")
-    lines += ["Rgrid grid 0 1meg"]
+    lines += STIMULUS.grid_lines([number - 1 for number in FULL_READS], GRID_PS)
 
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk) v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "

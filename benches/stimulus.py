@@ -192,6 +192,26 @@ def header(title, banner, operations, ramp, mux=True):
     return lines
 
 
+# The transient takes steps of up to MAX_STEP_NS, too coarse for the 10%
+# crossing of Q, so a source on a node of its own puts a breakpoint every
+# step_ps through each measured read. At 20 ps the read_access bench took
+# 3.5 times as long as on its own steps, so it takes 50 ps.
+GRID_PS = 50
+GRID_WINDOW_NS = 7.0
+
+
+def grid_lines(cycles, step_ps=GRID_PS):
+    corners = []
+    count = int(round(GRID_WINDOW_NS * 1000 / step_ps))
+    for cycle in cycles:
+        rise = rise_ns(cycle)
+        corners += [f"{rise - 0.5 + index * step_ps / 1000:.3f}n {index % 2}m" for index in range(count + 1)]
+    lines = ["", "* Time grid through the measured reads"]
+    lines += wrap("Vgrid grid 0 pwl(0 0", corners)
+    lines[-1] += ")"
+    return lines + ["Rgrid grid 0 1meg"]
+
+
 def stop_ns(operations, after=PERIOD_NS):
     return rise_ns(len(operations) - 1) + after
 
@@ -309,12 +329,17 @@ def read_access_operations():
             write(READ_WORD, READ_DATA), read(READ_WORD, READ_DATA)]
 
 
+# The last two reads, measured by measure.access (--reads 4 6)
+READ_ACCESS_CYCLES = (3, 5)
+
+
 def read_access_deck():
     operations = read_access_operations()
     lines = header("read_access", "read_access.sp: clock to data, last two of six operations",
                    operations, ramp=False)
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
+    lines += grid_lines(READ_ACCESS_CYCLES)
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk) v(xcore.rwl15) v(xcore.rbl0) v(xcore.rbl1) v(xcore.rrbl) v(xcore.sae) "
               + " ".join(f"v(q{bit})" for bit in range(BITS))

@@ -26,22 +26,25 @@ slowest data column has been sensed. Each pulse also ends at the falling
 CLK edge, which leaves the macro idle when the clock stops.
 
 The macro is built as shown below. The core is transistor level, and the
-March C- engine and test mux around it are synthesised logic. CLK and Q
-bypass the mux, and the path from the pins through the mux to the core is
-combinational.
+March C- engine and test mux around it are synthesised logic. The path
+from the pins through the mux to the core is combinational, so a normal
+access is captured at its own CLK edge. Q bypasses the mux. CLK reaches
+the core and the engine through a leg of the mux of its own, built of the
+same nand2b and nand2 gates as the data legs, so the mux delay largely
+cancels in the setup and hold at the pins.
 
 ::
 
-                     +------------------------------ ninecell ------------------------------+
-    CEN, WEN, A, D ->|-----------------------> test mux ----> ninecell_core ---+------------|--> Q[15:0]
-    TM ------------->|-----------------------> select              ^          |            |
-                     |                           ^                 |          |            |
-    RST_N ---------->|----> march_cm ------------+ test side       |          |            |
-    BIST_DONE <------|<----   ^    ^                               |          |            |
-    BIST_PASS <------|<----   |    +------------------ Q ----------|----------+            |
-    BIST_FAIL_ADDR <-|<----   |                                    |                       |
-    CLK ------------>|--------+------------------------------------+                       |
-                     +----------------------------------------------------------------------+
+                      +------------------------------ ninecell -------------------------------+
+    CEN, WEN, A, D -->|------------------> test mux ----------> ninecell_core ---+-------------|--> Q[15:0]
+    TM -------------->|------------------>   select                  ^          |             |
+                      |                        ^                     |          |             |
+    RST_N ----------->|----> march_cm ---------+ test side           |          |             |
+    BIST_DONE <-------|<----   ^   ^                                 |          |             |
+    BIST_PASS <-------|<----   |   +------------------ Q ------------|----------+             |
+    BIST_FAIL_ADDR <--|<----   |                                     |                        |
+    CLK ------------->|-> leg -+-------------------------------------+                        |
+                      +-----------------------------------------------------------------------+
 
 The core contains 22 input latches, the control, the row decoder with
 separate WL and RWL drivers, the 16 by 16 array with its replica column,
@@ -147,14 +150,17 @@ zeros and all ones:
 - read 0 from every word.
 
 This takes 160 accesses, one a cycle. The engine's registers move on the
-falling CLK edge. The core's inputs then change half a cycle away from
-the rise that captures them, and each read is checked on Q 10 ns after its
-rise. A Q that is unknown counts as a failure. At the end BIST_DONE rises,
+falling CLK edge, so the core's inputs change half a cycle away from the
+rise that captures them. Each read is checked on Q at the next rising
+edge, where Q still holds that read. A Q that is unknown counts as a
+failure. At the end BIST_DONE rises,
 BIST_PASS is set if no read failed, and BIST_FAIL_ADDR holds the address
 of the first failing read. The outputs hold until RST_N is asserted.
 
 Note that the engine runs whenever RST_N is high, whatever the level of
 TM. RST_N is therefore held low outside test mode to keep the engine idle.
+TM must move only while CLK is low, because both legs of the clock leg
+carry CLK and a change while CLK is high can cut a clock pulse short.
 
 3.5 Timing
 ----------

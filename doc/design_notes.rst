@@ -397,6 +397,17 @@ ss an address setup of 0.17 ns, a CEN and WEN setup of 0.33 ns and every
 hold 0.36 ns or less, and at sf 0.19, 0.36 and 0.33 ns. The read access
 at ss, 1.35 V, -40 C is 4.83 ns against 4.25 ns without the wrapper.
 
+1.31 Read access interpolated across 0.5 ns steps
+-------------------------------------------------
+
+The read_access bench took the whole-core transient's steps of up to
+0.5 ns, so the 10% crossing of Q was interpolated across one step, as on
+the model bench's full path (1.29). With the test mux in front, it gave
+4.83 ns at ss, 1.35 V, -40 C. A source on a node of its own now puts a
+breakpoint every 50 ps through the two measured reads, and the bench
+gives 4.68 ns there, against 4.68 ns with 20 ps, at 2.1 times the run
+time of the coarse steps rather than the 3.5 times of 20 ps.
+
 2. Layout failures
 ==================
 
