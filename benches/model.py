@@ -67,6 +67,19 @@ def environment():
         raise BenchError(f"corner variables incomplete ({error})") from None
 
 
+def printed_figures(text):
+    """Every "name = number" line of a simulator's output."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
 def run_deck(env, name, body, figures):
     """Writes a deck into the run folder, runs ngspice on one thread and
     returns the named figures that it printed."""
@@ -83,14 +96,7 @@ def run_deck(env, name, body, figures):
     if process.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {process.returncode}; see {name}.log")
 
-    values = {}
-    for line in process.stdout.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    values = printed_figures(process.stdout)
     missing = [figure for figure in figures if figure not in values or not math.isfinite(values[figure])]
     if missing:
         raise BenchError(f"{name}: no figure {', '.join(missing)}; see {name}.log")
@@ -534,14 +540,7 @@ def run_icarus(env, top, sources, parameters, figures):
     if run.returncode != 0:
         raise BenchError(f"{top}: vvp exited with {run.returncode}; see {top}.log")
 
-    values = {}
-    for line in run.stdout.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    values = printed_figures(run.stdout)
     missing = [figure for figure in figures if figure not in values]
     if missing:
         raise BenchError(f"{top}: no figure {', '.join(missing)}; see {top}.log")
