@@ -174,7 +174,6 @@ datasheet-runs: netlists layout
 	signoff sim $(CONFIG) read_access --corner ss -j 2 --out $(DATASHEET)/read_ss
 	signoff sim $(CONFIG) read_access --corner ss --at vdd=1.35,1.5,1.65,1.8,1.95 --at temp=-40 \
 	    -j 2 --out $(DATASHEET)/supply_ss
-	signoff sim $(CONFIG) read_access --corner tt,ff,sf,fs -j 2 --out $(DATASHEET)/read_corners
 
 # Datasheet plots from those runs, committed under doc/
 plots: venv

@@ -106,7 +106,8 @@ Read access is the time from CLK at the pin crossing VDD/2 to the last Q
 bit entering, and staying within, 10% of its rail, with 10 fF on each Q
 and CLK driven through 50 ohm with 100 ps edges. The last read of the
 read_access bench at ss, 1.35 V, -40 C is shown below (read_access run of
-`make datasheet-runs` at commit 65c8776, extracted cells). Word 15 is
+`make datasheet-runs` at commit 5bbe118, extracted cells). CLK is taken at
+the macro's pin, so the delay of the test mux's clock leg is included. Word 15 is
 read, RBL0 holds for a stored 1 and RBL1 discharges for a stored 0. The
 dotted line marks Q0 and Q1 within 10% of their rails, and the traces
 join the simulator's own time points.
@@ -168,74 +169,76 @@ carry CLK and a change while CLK is high can cut a clock pulse short.
 The clock runs at 50 MHz (20 ns cycle, 10 ns high). No other cycle time
 has been simulated.
 
-The whole-core figures of the next table come from the CI run of commit
-e71fe0d on extracted cells. The function rows write a checkerboard and
-its inverse through the core and read them back, and a read counts only
-in a cycle in which SAE fired.
+The whole-macro figures of the next table come from the CI run of commit
+5bbe118 on extracted cells. The function rows write a checkerboard and
+its inverse through the test mux and the core and read them back, and a
+read counts only in a cycle in which SAE fired.
 
-================================================ ========== ======== ====================
-Figure                                           Limit      Worst    Where
-================================================ ========== ======== ====================
-Checkerboard and inverse, bits correct           512 of 512 512      every corner
-Write, WL rise to storage-node flip              3 ns       0.78 ns  ss, 1.35 V, -40 C
-Written cell holds its state 2 ns after WL falls pass       pass     every corner, 1.35 V
-CLK to the selected RWL at the replica column    1.4 ns     1.331 ns ss, 1.35 V, -40 C
-================================================ ========== ======== ====================
+==================================================== ========== ======== ====================
+Figure                                               Limit      Worst    Where
+==================================================== ========== ======== ====================
+Checkerboard and inverse, bits correct               512 of 512 512      every corner
+Write, WL rise to storage-node flip                  3 ns       0.78 ns  ss, 1.35 V, -40 C
+Written cell holds its state 2 ns after WL falls     pass       pass     every corner, 1.35 V
+CLK at the core to the selected RWL at the replica   1.4 ns     1.331 ns ss, 1.35 V, -40 C
+==================================================== ========== ======== ====================
 
 The read access at 1.35 V, the supply at which it is specified, is given
-in ns in the next table for each corner (read_access runs of
-`make datasheet-runs` at commit 65c8776, extracted cells). The limit is
-6 ns, and the stretch target of 4 ns is missed at ss, -40 C.
+in ns in the next table for each corner (CI run of commit 5bbe118,
+extracted cells). The limit is 6 ns, and the stretch target of 4 ns is
+missed at ss, -40 C alone.
 
 ======= ======= =======
 Corner  -40 C   125 C
 ======= ======= =======
-tt      3.34    2.90
-ss      4.25    3.60
-ff      2.59    2.33
-sf      3.57    2.73
-fs      3.36    3.10
+tt      3.59    3.05
+ss      4.68    3.80
+ff      2.75    2.48
+sf      3.92    2.95
+fs      3.57    3.24
 ======= ======= =======
 
 Read access against supply at ss, -40 C is plotted below (supply sweep
-of `make datasheet-runs` at commit 65c8776, extracted cells).
+of `make datasheet-runs` at commit 5bbe118, extracted cells).
 
 .. image:: access_supply.png
    :width: 800
 
-Setup and hold of each input are given in the next table, in ns, at each
-corner's own supply and temperature (tt 1.8 V, 27 C, ss and sf 1.35 V,
--40 C, ff and fs 1.95 V, 125 C). The ss and sf columns come from the CI
-run of commit e71fe0d and the tt, ff and fs columns from
-`make setup-hold` at commit 60b3d8e, whose circuits and views are the
-same, all on extracted cells. The limit is 0.5 ns, and a negative setup
-means that the input may change after the edge.
+Setup and hold of each input at the macro's pins, through the test mux
+and its clock leg, are given in the next table, in ns, at each corner's
+own supply and temperature (tt 1.8 V, 27 C, ss and sf 1.35 V, -40 C, ff
+and fs 1.95 V, 125 C). The ss and sf columns come from the CI run of
+commit 5bbe118 and the tt, ff and fs columns from `make setup-hold` at
+commit 05d6836, whose circuits are the same, all on extracted cells. The
+limit is 0.5 ns, and a negative setup means that the input may change
+after the edge.
 
 ======================= ======= ======= ======= ======= =======
 Figure (ns)             tt      ss      ff      sf      fs
 ======================= ======= ======= ======= ======= =======
-Address setup           0.02    0.17    0.02    0.19    0.03
-Address hold            0.13    0.38    0.09    0.36    0.11
-Data setup              -0.05   -0.06   -0.05   -0.03   -0.06
-Data hold               0.14    0.39    0.11    0.38    0.11
-CEN and WEN setup       0.05    0.34    0.03    0.38    0.05
-CEN and WEN hold        0.14    0.39    0.11    0.38    0.11
+Address setup           0.02    0.17    0.02    0.19    0.02
+Address hold            0.13    0.34    0.09    0.33    0.11
+Data setup              -0.05   -0.09   -0.05   -0.05   -0.06
+Data hold               0.13    0.36    0.09    0.33    0.13
+CEN and WEN setup       0.05    0.33    0.05    0.36    0.03
+CEN and WEN hold        0.13    0.36    0.09    0.33    0.13
 ======================= ======= ======= ======= ======= =======
 
 An input is judged on a write and a read of word 10 next to word 5, with
 every address pin moving. The operation is correct when the cells take
 the right value, no other WL or RWL rises above 10% of VDD, and the
 selected line reaches 50% at most 50 ps later than with the input in good
-time. The search steps are 16 ps. These figures are taken at the core's
-pins, without the test mux ahead of the latches. The search at ff,
-1.95 V, -40 C has not run to its end, because each of its operating
-points there needs true gmin stepping.
+time. The search steps are 16 ps. The search at ff, 1.95 V, -40 C has not
+run to its end, because each of its operating points there needs true
+gmin stepping. Its first 38 transients (commit c7e8b9e) gave a write
+address setup of 0.00 ns, a write address hold of 0.09 ns and a data
+setup of -0.02 ns.
 
 4. Margins
 ==========
 
 The cell and read-path margins are given in the next table, from the CI
-run of commit e71fe0d on extracted cells. Read SNM and write margin are
+run of commit 5bbe118 on extracted cells. Read SNM and write margin are
 the mean minus 3 sigma of 40 fixed-seed mismatch samples at each corner.
 The replica margin is the time from the last data sense trip to SAE, over
 40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
@@ -253,7 +256,7 @@ Output stage holds the value read  pass       pass     240 samples
 ================================== ========== ======== ===================
 
 The read butterfly at sf, 1.35 V, -40 C is shown below with the largest
-square of each lobe (snm run of `make datasheet-runs` at commit 65c8776,
+square of each lobe (snm run of `make datasheet-runs` at commit 5bbe118,
 bitcell9t extracted). It is the nominal sample of that corner, without
 mismatch, and its squares are larger than the mean minus 3 sigma in the
 table.
@@ -265,7 +268,7 @@ table.
 ==================
 
 The standby currents are given in the next table, from the CI run of
-commit e71fe0d. The array's figure is per bit, with all lines at their
+commit 5bbe118. The array's figure is per bit, with all lines at their
 standby levels, taken from the worse of all 0 and all 1 stored. The
 macro's figures are drawn from VDD and VDDA together with CEN high and
 CLK stopped, and are held to the array's limit of 50 nA a bit applied to
@@ -291,18 +294,30 @@ open.
 ==========================
 
 The supply power with reads and writes alternating at 50 MHz is given in
-the next table, from the CI run of commit e71fe0d on extracted cells,
-against a limit of 1 mW. It is drawn from VDD and VDDA together and
-averaged over eight whole cycles, one access a cycle. The energy per
-access is that power multiplied by the 20 ns cycle, which makes it the
-mean over a read cycle and a write cycle.
+the next table, from the CI run of commit 5bbe118 on extracted cells,
+against a limit of 1 mW. It is drawn from VDD and VDDA together, test mux
+included, and averaged over eight whole cycles, one access a cycle. The
+energy per access is that power multiplied by the 20 ns cycle, which
+makes it the mean over a read cycle and a write cycle.
 
 =========================== ========= ================
 Figure                      Value     Where
 =========================== ========= ================
-Supply power                0.244 mW  tt, 1.8 V, 27 C
-Energy per access           4.88 pJ   tt, 1.8 V, 27 C
+Supply power                0.255 mW  tt, 1.8 V, 27 C
+Energy per access           5.09 pJ   tt, 1.8 V, 27 C
 =========================== ========= ================
+
+The energy of a read and of a write alone, as the model takes them from
+the block runs of its bench at each corner, is given in the next table
+(CI run of commit 5bbe118, model bench, extracted cells). The block runs
+leave out the test mux.
+
+====================== ====== ====== ====== ====== ======
+Energy (pJ)            tt     ss     ff     sf     fs
+====================== ====== ====== ====== ====== ======
+Read                   5.69   2.92   7.67   2.82   7.53
+Write                  3.64   1.93   4.86   1.85   4.83
+====================== ====== ====== ====== ====== ======
 
 7. Data retention voltage
 =========================
@@ -310,7 +325,7 @@ Energy per access           4.88 pJ   tt, 1.8 V, 27 C
 The data retention voltage is the lowest VDDA at which both lobes of the
 hold butterfly of bitcell9t stay open, stepped down by 25 mV with the
 bitlines at VDD. Its stretch target is 0.8 V at 27 C, typical. The next
-table gives the typical figure from the CI run of commit e71fe0d and the
+table gives the typical figure from the CI run of commit 5bbe118 and the
 highest figures of the 13 crossings of process, supply and temperature
 from `make crossings` at commit bfd05c5, all on the extracted cell.
 
@@ -329,7 +344,7 @@ through a header is not built.
 ==================
 
 The array is drawn in Magic from the kit's device generators under the
-ordinary logic rules. In the CI run of commit e71fe0d it was clean in
+ordinary logic rules. In the CI run of commit 5bbe118 it was clean in
 KLayout's DRC deck and Magic's full rules, and netgen LVS matched 2,448
 devices and 83 ports. The sizes on the cells' frames are given in the
 next table.
@@ -344,8 +359,10 @@ Array, per bit                             22.5 um2
 ========================= ================ ========
 
 Each row pitch of the replica column holds the active replica stack and
-two dummy stacks. The periphery is not drawn, so the area of the whole
-macro is not known yet. The bitcell, the replica stack and the array are
+two dummy stacks. The March C- engine and test mux, placed and routed by
+the stock OpenROAD flow, take 251 cells and 2,227 um2 at 43% utilisation
+(flow bench of the CI run of commit 5bbe118). The periphery of the core
+is not drawn, so the area of the whole macro is not known. The bitcell, the replica stack and the array are
 shown below (`make png`).
 
 .. image:: bitcell9t.png
@@ -378,6 +395,33 @@ Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine and
                                                                       ff_n40C_1v95 with a 5% derate
 =========================== ========================================= ===================================================
 
-The CI run of commit e71fe0d, from which most figures above come, ran
-before the model, the logic benches and the flow were added. This
-datasheet therefore gives no figure of them yet.
+The model, the logic and the flow gave the figures in the next table
+(CI run of commit 5bbe118). The model's read access is the sum of its
+clock buffer, decode, read bitline, replica lag and output stage delays,
+each taken from block runs at the corner, and is compared with the full
+read path of the core on extracted cells at the same corner.
+
+=========================================================== ======== =========================
+Figure                                                      Limit    Value
+=========================================================== ======== =========================
+Model read access against the core, worst corner            15%      0.85% (ff)
+Full March C- against the model, every corner               0        0 failures
+March C- engine testbench, Icarus and Verilator             0        0 failures (9 cases each)
+Engine and mux outputs unknown after reset, Icarus          0        0
+Routed engine and mux, setup slack, ss_n40C_1v35, 5% derate 0 ns min 1.86 ns
+Routed engine and mux, hold slack, ff_n40C_1v95, 5% derate  0 ns min 0.081 ns
+Routing violations                                          0        0
+=========================================================== ======== =========================
+
+The model's read access at each corner is given in the next table, in ns,
+at the corner's own supply and temperature. The core's figure here has
+no test mux in front, so it lacks the clock leg that the read access of
+section 3.5 includes.
+
+=========================== ====== ====== ====== ====== ======
+Figure (ns)                 tt     ss     ff     sf     fs
+=========================== ====== ====== ====== ====== ======
+Model read access           1.526  4.238  1.209  3.513  1.456
+Core, full read path        1.517  4.237  1.199  3.520  1.448
+=========================== ====== ====== ====== ====== ======
+

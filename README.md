@@ -87,50 +87,54 @@ pins less RST_N, TM and the three self-test outputs.
 
 ### 3.1 Sign-off run
 
-The figures below come from the CI run of commit e71fe0d on 2026-12-25
+The figures below come from the CI run of commit 5bbe118 on 2026-12-26
 (`.ci/run` on a fresh clone with an empty HOME, which runs `make check`).
-In every bench bitcell9t and replica9t are simulated as extracted from
-the drawn layout (capacitance only), so the array's rows and columns
-carry their drawn wire. The periphery (latches, control, row decoder,
+`signoff run signoff/array.toml` and `signoff run signoff/ninecell.toml`
+both ended in SIGNOFF PASS, with all 28 items of the macro's specification
+table met and all four planted faults caught. In every bench bitcell9t
+and replica9t are simulated as extracted from the drawn layout
+(capacitance only), and the kit cells of the test mux as extracted from
+the kit's own layout. The periphery (latches, control, row decoder,
 senses, write drivers and output stages) is simulated from its schematic
 with estimated wire loads, which is why signoff prints "on the schematic"
-beside the core's rows. `signoff run signoff/array.toml` ended in SIGNOFF
-PASS and `signoff run signoff/ninecell.toml` in SIGNOFF OPEN, with every
-built row met and the parts of section 5 pending. The earlier CI run of
-a624cae, whose circuits and benches are the same, gave the same figures.
+beside the core's rows.
 
 The specification's rows gave the figures in the next table. Corners are
 tt (1.8 V, 27 C), ss (1.35 V, -40 C), ff (1.95 V, 125 C), sf (1.35 V,
 -40 C) and fs (1.95 V, 125 C), and the read and write rows run each corner
 at 1.35 V, -40 C and 125 C. In the View column, extracted cells means
-bitcell9t and replica9t extracted from the layout with the periphery on
-its schematic, and extracted array means the whole assembled array
-extracted in its own configuration.
+bitcell9t, replica9t and the mux's kit cells extracted with the periphery
+on its schematic, extracted array means the whole assembled array
+extracted in its own configuration, and model means the real-number
+model in Icarus against the core on extracted cells.
 
 | Figure                                                 | Limit               | Worst     | Where                 | View            |
 |--------------------------------------------------------|---------------------|-----------|-----------------------|-----------------|
-| Checkerboard and inverse, bits correct, typical        | 512 of 512          | 512       | tt                    | extracted cells |
-| Checkerboard and inverse, bits correct, every corner   | 512 of 512          | 512       | all five corners      | extracted cells |
-| Read access, CLK to the last Q within 10% of its rail  | 6 ns                | 4.25 ns   | ss, 1.35 V, -40 C     | extracted cells |
-| Read access (stretch)                                  | 4 ns                | 4.25 ns, missed | ss, 1.35 V, -40 C | extracted cells |
+| Checkerboard and inverse through the test mux, typical | 512 of 512          | 512       | tt                    | extracted cells |
+| The same, every corner                                 | 512 of 512          | 512       | all five corners      | extracted cells |
+| Read access, CLK at the pin to the last Q within 10%   | 6 ns                | 4.68 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| Read access (stretch)                                  | 4 ns                | 4.68 ns, missed | ss, 1.35 V, -40 C | extracted cells |
 | Write, WL rise to storage-node flip                    | 3 ns                | 0.78 ns   | ss, 1.35 V, -40 C     | extracted cells |
 | Read SNM, RWL high, mean minus 3 sigma of 40 samples   | 200 mV min          | 400.4 mV  | sf, 1.35 V            | extracted cells |
 | Write margin, mean minus 3 sigma of 40 samples         | 150 mV min          | 308.0 mV  | fs, 1.35 V            | extracted cells |
 | Array standby leakage per bit                          | 50 nA               | 0.481 nA  | ff, 1.95 V, 125 C     | extracted array |
-| Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.244 mW  | tt                    | extracted cells |
+| Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.255 mW  | tt                    | extracted cells |
+| Model read access against the transistors              | 15%                 | 0.85%     | ff                    | model           |
+| Full March C- against the model, failures              | 0                   | 0         | all five corners      | model           |
 | Data retention voltage (stretch)                       | 0.8 V               | 0.175 V   | tt                    | extracted cells |
 
-The 4 ns stretch row of read access was met on the schematic with
-estimated wire (3.54 ns) and is lost on the drawn cells, at ss, 1.35 V,
--40 C alone. The drawn row and column wire is about three times the
-estimate (section 3.3). The standby changes then cost 0.4 ns, and an
-output pin driver at L = 0.18 won back 0.6 ns (design notes 1.19 and
-1.23). On the replica-margin bench at that corner (2 samples, commit
-a624cae) the read is spent as follows: CLK to RWL 1.20 ns, RWL to the
-data sense trip 1.22 to 1.34 ns, replica lag 0.71 to 0.80 ns, DONE to
-SAE 0.42 ns and SAE to Q 0.55 to 0.57 ns. The array's standby leakage row is met both
-in the macro's configuration (leaf cells) and in the array's own, where
-the whole assembled array is extracted (also 0.481 nA a bit).
+The read access includes the test mux's clock leg, which passes CLK to
+the core about 0.45 ns later at ss, 1.35 V, -40 C (design note 1.30). The
+4 ns stretch row is missed there alone (4.68 ns). The read access of
+every corner is given in the next table, in ns.
+
+| Corner | -40 C | 125 C |
+|--------|-------|-------|
+| tt     | 3.59  | 3.05  |
+| ss     | 4.68  | 3.80  |
+| ff     | 2.75  | 2.48  |
+| sf     | 3.92  | 2.95  |
+| fs     | 3.57  | 3.24  |
 
 The project's own rows gave the figures in the next table. The replica
 margin is the time from the last data sense trip to SAE, over 40 mismatch
@@ -144,7 +148,7 @@ applied to all 256 bits.
 | Figure                                                 | Limit      | Worst      | Where                 | View            |
 |--------------------------------------------------------|------------|------------|-----------------------|-----------------|
 | Written cell holds its state 2 ns after WL falls       | pass       | pass       | every corner, 1.35 V  | extracted cells |
-| CLK to the selected RWL at the replica column          | 1.4 ns     | 1.331 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| CLK at the core to the selected RWL at the replica column | 1.4 ns  | 1.331 ns   | ss, 1.35 V, -40 C     | extracted cells |
 | Only the addressed WL and RWL rise                     | pass       | pass       | every corner, 1.35 V  | extracted cells |
 | Replica margin, mean                                   | 0 ps min   | 782 ps     | sf, 1.35 V, 125 C     | extracted cells |
 | Replica margin, sigma over mean                        | 0.2222     | 0.122      | fs, 1.35 V, -40 C     | extracted cells |
@@ -152,47 +156,84 @@ applied to all 256 bits.
 | Macro standby current, CLK stopped low                 | 12.8 uA    | 2.78 uA    | ff, 1.95 V, 125 C     | extracted cells |
 | Macro standby current, CLK stopped high (printed)      | 12.8 uA    | 2.06 uA    | ff, 1.95 V, 125 C     | extracted cells |
 | Macro standby current, CLK low and high (printed)      | 12.8 uA    | 0.41 and 0.27 uA | tt              | extracted cells |
+| March C- engine bench, Icarus and Verilator, failures  | 0          | 0          | one run               | logic           |
+| Reset test, unknown engine and mux outputs             | 0          | 0          | one run               | logic           |
+| Engine and mux routed, setup slack, ss_n40C_1v35, 5% derate | 0 ns min | 1.86 ns | slow Liberty          | routed block    |
+| Engine and mux routed, hold slack, ff_n40C_1v95, 5% derate | 0 ns min | 0.081 ns | fast Liberty          | routed block    |
+| Routing violations                                     | 0          | 0          | final routing         | routed block    |
 
-### 3.2 Setup and hold
+### 3.2 Model
 
-Setup and hold are given in the next table, at each corner's own supply
-and temperature. A pin is judged on a write and a read of word 10 next to
+The model's parameters come from block runs at each corner, at the
+corner's own supply and temperature, and its read access is the sum of
+five of them. The next table gives them with the full read path of the
+core on extracted cells (CI run of 5bbe118, model bench). March C- ran in
+Icarus against the model at every corner with no failure. The setup and
+hold window of the model is the rows' own 0.5 ns, which CI holds at every
+corner.
+
+| Figure (ns unless noted)          | tt     | ss     | ff     | sf     | fs     |
+|-----------------------------------|--------|--------|--------|--------|--------|
+| CLK to RE (clock buffer)          | 0.322  | 0.843  | 0.262  | 0.801  | 0.295  |
+| RE to RWL at the replica column   | 0.168  | 0.483  | 0.138  | 0.429  | 0.159  |
+| RWL to the slowest data trip      | 0.438  | 1.252  | 0.330  | 0.846  | 0.441  |
+| Data trip to SAE (replica lag)    | 0.399  | 1.107  | 0.315  | 0.948  | 0.363  |
+| SAE to Q                          | 0.199  | 0.554  | 0.165  | 0.489  | 0.198  |
+| Model read access                 | 1.526  | 4.238  | 1.209  | 3.513  | 1.456  |
+| Core read access, full path       | 1.517  | 4.237  | 1.199  | 3.520  | 1.448  |
+| Error (%)                         | 0.59   | 0.02   | 0.85   | 0.19   | 0.56   |
+| Write, CLK to flip                | 0.807  | 2.854  | 0.635  | 2.899  | 0.726  |
+| Standby current (uA)              | 0.398  | 0.175  | 2.545  | 0.150  | 1.816  |
+| Energy per read (pJ)              | 5.69   | 2.92   | 7.67   | 2.82   | 7.53   |
+| Energy per write (pJ)             | 3.64   | 1.93   | 4.86   | 1.85   | 4.83   |
+
+The core's read access here is that of the core alone, so it lacks the
+clock leg of the wrapper that the read_access row includes.
+
+### 3.3 Setup and hold
+
+Setup and hold at the macro's pins, through the test mux and its clock
+leg, are given in the next table, at each corner's own supply and
+temperature. A pin is judged on a write and a read of word 10 next to
 word 5, with every address pin moving. The operation is correct when the
 cells take the right value, no other WL or RWL rises above 10% of VDD, and
 the selected line reaches 50% at most 50 ps later than with the pin in
 good time. The search steps are 16 ps, and a negative setup means the
 input may arrive after the edge. CEN is judged on a write, WEN on both.
-CI runs the searches at ss and sf, where every figure is worst. The tt,
-ff and fs columns come from `make setup-hold` at commit 60b3d8e
-(runs/setup_hold.log), whose circuits and views are those of a624cae.
+The ss and sf columns come from the CI run of 5bbe118, and the tt, ff and
+fs columns from `make setup-hold` at commit 05d6836 (runs/setup_hold.log),
+whose circuits are the same.
 
 | Figure (ns, at most 0.5) | tt     | ss    | ff     | sf    | fs     |
 |--------------------------|--------|-------|--------|-------|--------|
-| Address setup            | 0.02   | 0.17  | 0.02   | 0.19  | 0.03   |
-| Address hold             | 0.13   | 0.38  | 0.09   | 0.36  | 0.11   |
-| Data setup               | -0.05  | -0.06 | -0.05  | -0.03 | -0.06  |
-| Data hold                | 0.14   | 0.39  | 0.11   | 0.38  | 0.11   |
-| CEN and WEN setup        | 0.05   | 0.34  | 0.03   | 0.38  | 0.05   |
-| CEN and WEN hold         | 0.14   | 0.39  | 0.11   | 0.38  | 0.11   |
+| Address setup            | 0.02   | 0.17  | 0.02   | 0.19  | 0.02   |
+| Address hold             | 0.13   | 0.34  | 0.09   | 0.33  | 0.11   |
+| Data setup               | -0.05  | -0.09 | -0.05  | -0.05 | -0.06  |
+| Data hold                | 0.13   | 0.36  | 0.09   | 0.33  | 0.13   |
+| CEN and WEN setup        | 0.05   | 0.33  | 0.05   | 0.36  | 0.03   |
+| CEN and WEN hold         | 0.13   | 0.36  | 0.09   | 0.33  | 0.13   |
 
 The search at ff, 1.95 V, -40 C, the fast corner of the logic flow, has
 not run to its end, because every operating point there needs true gmin
-stepping (about 1.3 minutes a transient, 120 transients). It stands in
-signoff/pending.
+stepping. At commit c7e8b9e it ran 38 of its 120 transients in 34
+minutes before it was stopped to free memory for CI, which gave a write
+address setup of 0.00 ns, a write address hold of 0.09 ns and a data
+setup of -0.02 ns. It stands in signoff/pending.
 
-### 3.3 Layout
+### 3.4 Layout
 
 The array is drawn by layout/array.tcl from the kit's device generators
 under the ordinary logic rules, and is clean in KLayout's DRC deck and
 Magic's full rules, with netgen LVS matching 2,448 devices and 83 ports
-(CI run of e71fe0d). The next table gives the sizes, on the cells' frames.
+(CI run of 5bbe118). The next table gives the sizes, on the cells' frames.
 
-| Item                    | Size                                                   |
-|-------------------------|--------------------------------------------------------|
-| bitcell9t               | 4.50 x 4.38 um, 19.7 um2                               |
-| replica9t               | 3.20 x 4.38 um                                         |
-| Array with replica column | 81.6 x 70.6 um, 5,760 um2, 22.5 um2 a bit            |
-| Extracted wiring        | 2,122 fF over the whole array                          |
+| Item                      | Size                                                   |
+|---------------------------|--------------------------------------------------------|
+| bitcell9t                 | 4.50 x 4.38 um, 19.7 um2                               |
+| replica9t                 | 3.20 x 4.38 um                                         |
+| Array with replica column | 81.6 x 70.6 um, 5,760 um2, 22.5 um2 a bit              |
+| Extracted wiring          | 2,122 fF over the whole array                          |
+| Engine and test mux, routed | 251 cells, 2,227 um2 at 43% utilisation (flow bench of the CI run) |
 
 Each row pitch of the replica column holds the active replica stack and
 two dummy stacks, 48 stacks on RRBL in all. The wire that the extracted
@@ -207,51 +248,61 @@ table shows.
 | RBL    | 1.15 fF           | 0.4 fF          |
 
 The layout is shown in doc/bitcell9t.png, doc/replica9t.png and
-doc/array.png.
+doc/array.png. The datasheet (doc/datasheet.rst) gives the figures of
+this section with the waveform, butterfly and supply plots.
 
-### 3.4 Crossings and recorded runs
+### 3.5 Crossings and recorded runs
 
 Each block's shortest bench was run at the 13 crossings of process,
 supply and temperature that the ranges allow (`make crossings` at commit
 bfd05c5, runs/crossings.log), and all 169 rows were met. doc/crossings.rst
-gives the figures.
+gives the figures. They predate the test mux, which changes none of the
+benches that the crossings ran.
 
 With RWL5 held low in a copy of the design (`make stuck-rwl`, schematic
 with estimated wire, commit a652004), the function bench at tt read 480
 of 512 bits, with SAE seen in 30 of the 32 reads (runs/stuck_rwl_tt.log),
 because a read's bits count only where SAE fired.
 
-The transistor-level March C- at typical (`make march-tt`, outside CI)
-read 1280 bits with no failure on the schematic of commit 80c6717, before
-the array was drawn and before reads were gated by SAE. Its output is kept
-in runs/march_cm_tt.log.
+The transistor-level March C- at typical (`make march-tt`, outside CI) is
+recorded in runs/march_cm_tt.log with the commit it ran on.
 
-### 3.5 Planted faults
+### 3.6 Planted faults
 
-The three planted faults were caught in the CI run of e71fe0d. An upper
+The four planted faults were caught in the CI run of 5bbe118. An upper
 predecoder that takes AL2 on both inputs in place of AL2 and AL3 failed
-decoder_rows at every corner, dummy read stacks on the replica bitline
+decoder_rows at every corner. Dummy read stacks on the replica bitline
 with their RWL tied to VDDA in place of VSS gave 35,805 nA a bit of
-standby leakage at ff, and one bitcell placed unmirrored (row 5, column
-7) failed the array's LVS.
+standby leakage at ff. This fault also moves a figure that the model
+takes from block runs, because the model bench builds the replica column
+from the array's own generator: in a copy with the fault, the model's
+standby current at tt came to 8,071 uA against 0.398 uA, and its decode
+run stopped because DONE was high before the read. An engine that loads
+BIST_FAIL_ADDR on every failing read gave 2 failures on the logic bench
+(the last failing address in place of the first, in Icarus and
+Verilator). One bitcell placed unmirrored (row 5, column 7) failed the
+array's LVS.
 
-### 3.6 CI time and cost
+### 3.7 CI time and cost
 
-The CI run took 1724 s (29 minutes) on 8 cores for `make check`, within
-the 30 minutes that CI aims at. The array's configuration runs first and
-takes under a minute. The macro's then runs on seven lanes, since a
-whole-core run holds about 2.9 GB. Its spec check took 1587 s and its
-faults 94 s. The five function runs (10 to 11 minutes each) and the
-setup and hold searches at ss and sf (15 minutes each, started last) set
-the time.
+The CI run took 2503 s (42 minutes) on 8 cores, over the 30 minutes that
+CI aims at and within its 45-minute limit. The array's configuration
+runs first and takes under a minute. The macro's then runs on seven
+lanes, since a whole-core run holds about 3.1 GB. Its spec check took
+2346 s and its faults 107 s. signoff starts the rows of the locked
+specification first, so the two setup and hold searches, each about 20
+minutes with the test mux and its clock leg in front, start only after
+17 minutes and set the time, with the 240 replica-margin samples beside
+them. The model bench took 4 to 5 minutes a corner and the logic and
+flow benches under 2 minutes each.
 
 On the function bench at tt (65 cycles), the whole core costs 9.3 s of
 one thread a simulated 20 ns cycle with the extracted cells and 7.0 s on
 the schematic with no wire loads (606 s and 454 s, standalone runs of
 commit 16fa80d), a factor of 1.33. The first landing's schematic with
 estimated wire and 64 dummy stacks cost 11.5 to 12.1 s a cycle. All are
-above the 6 s budget. In the CI run the five function runs took 9.3 to
-10.4 s a cycle beside six other lanes.
+above the 6 s budget. In the CI run of 5bbe118 the five function runs,
+with the test mux in front, took 12 to 15 minutes beside six other lanes.
 
 ## 4. Use
 
@@ -259,20 +310,20 @@ The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog,
 Verilator with a C++ compiler, Yosys with its slang frontend, OpenROAD
 and the stock OpenROAD flow under FLOW_HOME, the SKY130 PDK under
 PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only a
-run of `signoff` that ends in SIGNOFF PASS is signed off. The macro's run
-ends in SIGNOFF OPEN, since the items of section 5 are still pending.
+run of `signoff` that ends in SIGNOFF PASS is signed off. Both
+configurations end in SIGNOFF PASS in the CI run of 5bbe118.
 Every make target that needs NumPy, matplotlib or pytest first builds
 build/venv from requirements.txt.
 
-The main job writes a checkerboard and its inverse through the whole core
-at the typical corner and prints bits_correct:
+The main job writes a checkerboard and its inverse through the test mux
+and the whole core at the typical corner and prints bits_correct:
 
     make function
 
-The tests regenerate the generated netlists and benches and compare them
-with the committed copies, run pytest on the measurement code, draw the
-array, and run `signoff run` whole on signoff/array.toml and then on
-signoff/ninecell.toml:
+The tests regenerate the generated netlists, benches and the mapped test
+mux (after a Yosys run) and compare them with the committed copies, run
+pytest on the measurement code, draw the array, and run `signoff run`
+whole on signoff/array.toml and then on signoff/ninecell.toml:
 
     make check
 
@@ -313,9 +364,9 @@ The table below lists the source folders.
 ## 5. Open items
 
 signoff/pending lists every row not met and every part not built yet, and
-CI prints it. The real-number model, the March C- engine with its test
-mux and OpenROAD flow, the logic fault and the datasheet are not built,
-and their seven rows have no bench yet. The setup and hold search at ff,
-1.95 V, -40 C has not run to its end (section 3.2). The 4 ns stretch row
+CI prints it. Every part of the specification is built and every row is
+met. The setup and hold search at ff, 1.95 V, -40 C has not run to its
+end (section 3.3) and is the one item on the list. The 4 ns stretch row
 of read access is missed at ss, 1.35 V, -40 C (section 3.1) and gates
-nothing.
+nothing. The periphery is not drawn, so the macro's area is that of the
+array and the routed engine and mux alone.
