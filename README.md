@@ -264,8 +264,9 @@ with estimated wire, commit a652004), the function bench at tt read 480
 of 512 bits, with SAE seen in 30 of the 32 reads (runs/stuck_rwl_tt.log),
 because a read's bits count only where SAE fired.
 
-The transistor-level March C- at typical (`make march-tt`, outside CI) is
-recorded in runs/march_cm_tt.log with the commit it ran on.
+The transistor-level March C- at typical (`make march-tt`, outside CI),
+run through the test mux on extracted cells at commit 5bbe118, sensed all
+80 reads and read 1280 bits with no failure (runs/march_cm_tt.log).
 
 ### 3.6 Planted faults
 
