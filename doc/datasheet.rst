@@ -29,9 +29,10 @@ The macro is built as shown below. The core is transistor level, and the
 March C- engine and test mux around it are synthesised logic. The path
 from the pins through the mux to the core is combinational, so a normal
 access is captured at its own CLK edge. Q bypasses the mux. CLK reaches
-the core and the engine through a leg of the mux of its own, built of the
-same nand2b and nand2 gates as the data legs, so the mux delay largely
-cancels in the setup and hold at the pins.
+the core and the engine through a leg of the mux of its own, built of
+nand2b and nand2 gates like the data legs but larger, because it drives
+the core's clock buffer, so the mux delay largely cancels in the setup
+and hold at the pins.
 
 ::
 

@@ -27,9 +27,10 @@ The core sits in a wrapper (rtl/ninecell.sv) that holds a March C-
 engine (rtl/march_cm.sv) and a combinational test mux. TM high hands CEN,
 WEN, A and D of the core to the engine, which reports BIST_DONE,
 BIST_PASS and the first failing address. CLK reaches the core and the
-engine through a leg of the mux of its own, built of the same gates as
-the data legs, so the mux delay largely cancels in the setup and hold at
-the macro's pins. The engine and mux go through Yosys and the stock
+engine through a leg of the mux of its own, built of nand2b and nand2
+gates like the data legs but larger, because it drives the core's clock
+buffer, so the mux delay largely cancels in the setup and hold at the
+macro's pins. The engine and mux go through Yosys and the stock
 OpenROAD flow on sky130_fd_sc_hd (flow/), and the mapped mux, typed out
 as the kit's cells (spice/test_mux.spice), stands in front of the core in
 the function, power, read_access and setup_hold benches. A real-number
