@@ -16,9 +16,10 @@ corner that showed them. Sections 1.1 to 1.21 ran on the schematic, with
 estimated wire loads on the array, and 1.22, 1.23, 1.28 and 1.29 with
 bitcell9t and replica9t extracted from the drawn layout. Section 1.24 was
 met in the logic benches of the March C- engine in Icarus and Verilator.
-Sections 1.25 to 1.27 come from the flow of the engine and test mux (make
-flow) and its Liberty timing, and 1.30 from the setup_hold bench with the
-mapped test mux in front of the latches.
+Sections 1.25 to 1.27 and 1.32 come from the flow of the engine and test
+mux (make flow) and its Liberty timing, 1.30 from the setup_hold bench
+with the mapped test mux in front of the latches, and 1.31 from the
+read_access bench.
 
 1.1 Skewed corners are named by the nfet first
 ----------------------------------------------
@@ -407,6 +408,23 @@ the model bench's full path (1.29). With the test mux in front, it gave
 breakpoint every 50 ps through the two measured reads, and the bench
 gives 4.68 ns there, against 4.68 ns with 20 ps, at 2.1 times the run
 time of the coarse steps rather than the 3.5 times of 20 ps.
+
+1.32 Clock tree built in front of the held clock leg
+----------------------------------------------------
+
+With the clock leg in ninecell_test and the engine still clocked from
+CLK, clock tree synthesis took the leg's two inputs for sinks of CLK and
+stopped with ODB-0370 when it tried to buffer in front of the held
+cells (make flow). A buffer there would also have slowed the leg against
+the data legs that it is matched to. The engine now runs from CLK_CORE,
+the tree is built on CLK_CORE alone (CTS_ARGS -clk_nets), and make flow
+checks that the tree's root buffer (clkbuf_4) is the one cell that
+CLK_CORE drives, since the mux deck carries it as the leg's load. The
+timing of the routed block then showed a hold slack of -9.5 ns on a
+clock gating check from TM into the leg, because TM entered 0.5 ns after
+the rising edge while CLK was high. A TM edge while CLK is high can
+indeed cut a clock pulse short, so TM is now constrained to move 0.5 ns
+after the falling edge, and the hold slack is 0.081 ns (make flow).
 
 2. Layout failures
 ==================
