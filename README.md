@@ -288,7 +288,10 @@ array's LVS.
 ### 3.7 CI time and cost
 
 The CI run took 2503 s (42 minutes) on 8 cores, over the 30 minutes that
-CI aims at and within its 45-minute limit. The array's configuration
+CI aims at and within its 45-minute limit. A last run of `.ci/run` on a
+fresh clone of 32eb7e2, whose changes since 5bbe118 are in documents,
+plots and runs/ alone, took 2742 s (46 minutes) with the same
+verdicts. The array's configuration
 runs first and takes under a minute. The macro's then runs on seven
 lanes, since a whole-core run holds about 3.1 GB. Its spec check took
 2346 s and its faults 107 s. signoff starts the rows of the locked
