@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -54,6 +55,19 @@ def load(path, columns):
         raise DataError(f"{path}: scale {names[0]} is not strictly monotonic")
 
     return {name: table[:, names.index(name)] for name in columns}
+
+
+def printed_figures(text):
+    """Every "name = number" line of a simulator's output, by name."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
 
 
 def run_folder():

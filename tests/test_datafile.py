@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from measure.datafile import DataError, load, run
+from measure.datafile import DataError, load, printed_figures, run
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -46,3 +46,17 @@ def test_run_turns_data_error_into_exit_status(capsys):
     assert run(failing) == 1
     assert "no sweep" in capsys.readouterr().err
     assert run(lambda: None) == 0
+
+
+def test_printed_figures_reads_only_name_number_lines():
+    text = "\n".join(["Circuit: setup and hold",
+                      "setup_data_ns = -0.109375",
+                      "  hold_data_ns = 3.4375e-01  ",
+                      "search 0 run 1 pin at 1.5E-09 s: correct 0",
+                      "Total CPU time (seconds) = 12.5",
+                      "storage_pairs = nan_text"])
+    assert printed_figures(text) == {"setup_data_ns": -0.109375, "hold_data_ns": 0.34375}
+
+
+def test_printed_figures_keeps_the_last_value_of_a_name():
+    assert printed_figures("margin_ps = 12\nmargin_ps = 7\n") == {"margin_ps": 7.0}
