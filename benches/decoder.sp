@@ -138,7 +138,9 @@ save clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + qb10_13 q10_14 qb10_14 q10_15 qb10_15
 + xlatch_cen.x xlatch_wen.x xlatch_a0.x xlatch_a1.x xlatch_a2.x xlatch_a3.x
 + cenl wenl al0 al1 al2 al3
-tran 25p 80n
+
+* Steps of up to 50 ps between edges: the edges below are interpolated
+tran 25p 80n 0 50p
 
 let half = vdd_c / 2
 let low = 0.1 * vdd_c

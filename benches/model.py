@@ -5,7 +5,6 @@
 import importlib.util
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -13,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.access import AccessError, access_times, settle_time  # noqa: E402
-from measure.datafile import DataError, load  # noqa: E402
+from measure.datafile import DataError, load, printed_figures  # noqa: E402
 
 
 def generator(folder, name):
@@ -65,19 +64,6 @@ def environment():
         }
     except (KeyError, ValueError) as error:
         raise BenchError(f"corner variables incomplete ({error})") from None
-
-
-def printed_figures(text):
-    """Every "name = number" line of a simulator's output."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
 
 
 def run_deck(env, name, body, figures):
@@ -481,7 +467,7 @@ def full_deck():
     # start from the state that operation leaves, as in read_access.
     first_rise = STIMULUS.rise_ns(0)
     stop = STIMULUS.stop_ns(operations, after=STIMULUS.PERIOD_NS / 2 + 4)
-    lines += STIMULUS.grid_lines([number - 1 for number in FULL_READS], GRID_PS)
+    lines += STIMULUS.grid_lines([number - 1 for number in FULL_READS])
 
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk) v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "

@@ -33,7 +33,9 @@ CONTROL = """\
 save clk rwl15 so done sae q ql1 xoutput.lat
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7
 + q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14 q15 qb15
-tran 20p 8n
+
+* Steps of up to 50 ps between edges: every edge below is interpolated
+tran 20p 8n 0 50p
 let half  = vdd_c / 2
 let low   = 0.1 * vdd_c
 let high  = 0.9 * vdd_c

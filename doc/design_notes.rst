@@ -538,3 +538,96 @@ carries more RRBL wire than its share in the array (1.19 fF against about
 0.86 fF), so the benches' replica is slower than the drawn one. About 16
 fF too much on 48 stacks is worth roughly 200 ps of lag at 27 ps a stack,
 which the 32-stack margin covers with sigma over mean still near 0.16.
+
+3. Verification cost
+====================
+
+Each entry below was met when CI ran past its time, or when a bench's
+figure moved with its time step while that was mended. Figures come from
+`signoff sim` runs at ss, 1.35 V, -40 C unless another corner is named.
+
+3.1 Setup and hold searches past their time-out
+-----------------------------------------------
+
+Two clean-clone CI runs of the first complete macro on an 8-core machine
+took 89 and 82 minutes and ended SIGNOFF FAIL, because both setup_hold
+runs (ss and sf) passed their 40-minute time-out after about 76 of their
+120 transients. Each transient solved its own operating point, and
+signoff starts the project's rows after the locked ones, so the two
+searches began about 17 minutes into the run beside whole-core runs that
+share the memory bandwidth. At ff, 1.95 V, -40 C an operating point
+needed about a minute of gmin stepping, so the search there never ran to
+its end. The search is now one command bench a pin group
+(benches/setup_hold.py): address and WEN with 40 transients each, data
+and CEN with 20. Each run solves one operating point, from a 2 ps
+transient that holds every cell at its forced value, writes the node
+voltages with wrnodev and starts every trial from them with uic. The pins
+leave that state for their search's start values 0.5 ns into the run,
+while CLK is low and the latches are open. At ff, 1.95 V, -40 C the
+operating point took 42 s and the whole data search 5 minutes.
+
+3.2 Push-out limit read on the time points
+------------------------------------------
+
+A trial counts as correct only if the selected line reaches 50% at most
+50 ps later than with the pin moved at the correct end. The 50% time was
+the first time point at or above 50%, on points 25 ps apart, so the limit
+lay anywhere from 25 to 75 ps and the figure moved with the points. With
+the pins preset 0.5 ns into the run, the address setup came to 0.14 ns
+against 0.17 ns without. The crossing is now interpolated between the
+points on either side of it. The table below gives the search figures at
+ss with steps of up to 25, 50 and 100 ps (ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 25 ps
+     - 50 ps
+     - 100 ps
+   * - Data setup
+     - -0.109
+     - -0.109
+     - -0.109
+   * - Data hold
+     - 0.359
+     - 0.344
+     - 0.344
+   * - WEN setup
+     - 0.281
+     - 0.297
+     - 0.297
+   * - WEN hold
+     - 0.359
+     - 0.344
+     - 0.344
+   * - CEN setup
+     - 0.281
+     - 0.281
+     - 0.297
+   * - CEN hold
+     - 0.344
+     - 0.328
+     - 0.328
+
+The step moves no figure by more than one search step (15.6 ps), while
+the data search ran in 1.7 minutes with 100 ps steps against 4.0 minutes
+with 25 ps. The searches take steps of up to 50 ps. Against the old
+reading on time points, the CEN and WEN setup at ss fell from 0.33 to
+0.30 ns, since the old limit was in effect tighter there.
+
+3.3 Steps of 20 and 25 ps where nothing moves
+---------------------------------------------
+
+ngspice holds a transient's step to its print step unless a maximum step
+is given, so the replica-margin bench (20 ps over 8 ns) and the decoder
+bench (25 ps over 80 ns) took such steps even between edges. Every figure
+of both is interpolated between points (meas when, trig and targ). With
+steps of up to 50 ps, a replica-margin sample gave a margin of 1134.9 ps
+against 1133.0 ps in 0.69 of the run time, and the decoder bench gave
+CLK to RWL of 1.335 ns against 1.331 ns in 0.53 of the run time. Both
+now take steps of up to 50 ps. The model bench's full read path took a
+breakpoint every 20 ps through each measured read, 2.5 times as many as
+read_access, whose 50 ps gave the same figure as 20 ps (1.31), and now
+takes the same 50 ps. The full path then gave 4.240 ns against 4.237 ns,
+and the model's error 0.04%.
