@@ -29,13 +29,19 @@ CROSSINGS := ss:1.35:125 ff:1.35:-40 ff:1.35:125 \
 CROSSING_SAMPLED := snm write_margin drv replica_margin
 CROSSING_NOMINAL := leakage decoder read_access write_time
 
-# Setup and hold outside CI: process:vdd:temp. The flow's fast corner,
-# ff at 1.95 V and -40 C, has a target of its own: each of its 120
-# operating points needs true gmin stepping there, about 1.3 minutes each.
-SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125
+# Setup and hold outside CI, at typical, at both fast-nfet corners and at
+# the flow's fast corner (ff, 1.95 V, -40 C): process:vdd:temp
+SETUP_HOLD_POINTS := tt:1.8:27 ff:1.95:125 fs:1.95:125 ff:1.95:-40
+SETUP_HOLD_BENCHES := setup_hold_address setup_hold_wen setup_hold_data setup_hold_cen
+
+# signoff gets a lane a core, at most seven, since a whole-core run holds
+# about 3.1 GB of the machine's 23 GB
+CORES := $(shell nproc)
+LANES := $(shell n=$(CORES); [ $$n -gt 7 ] && n=7; echo $$n)
+ARRAY_LANES := $(shell n=$(CORES); [ $$n -gt 2 ] && n=2; echo $$n)
 
 .PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
-        crossings setup-hold setup-hold-fast-cold stuck-rwl synth flow datasheet-runs plots clean
+        crossings setup-hold stuck-rwl synth flow datasheet-runs plots clean
 
 all: netlists
 
@@ -101,12 +107,12 @@ fresh: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# The array's configuration takes under a minute and runs first: a
-# whole-core run holds about 2.9 GB and the array's leakage run 1.9 GB,
-# so seven core lanes beside it would outgrow the 24 GB machine.
+# The array's configuration takes under a minute and runs first, since
+# its leakage run holds 1.9 GB beside the macro's lanes
 signoff: netlists layout
-	signoff run signoff/array.toml -j 2
-	signoff run $(CONFIG) -j 7
+	signoff run signoff/array.toml -j $(ARRAY_LANES)
+	signoff run $(CONFIG) -j $(LANES); status=$$?; \
+	    $(PYTHON) -m measure.run_times build/signoff/ninecell --config $(CONFIG); exit $$status
 
 check: fresh test signoff
 
@@ -139,22 +145,15 @@ crossings: netlists layout
 
 # Setup and hold at the corners that CI leaves out, recorded in runs/
 setup-hold: netlists layout
-	mkdir -p runs
-	mkdir -p build/setup-hold
-	for point in $(SETUP_HOLD_POINTS); do \
-	    set -- $$(echo $$point | tr ':' ' '); \
+	mkdir -p runs build/setup-hold
+	echo $(SETUP_HOLD_POINTS) | tr ' ' '\n' | xargs -P 2 -I POINT sh -c '\
+	    set -- $$(echo POINT | tr ":" " "); \
 	    ( echo "=== $$1, $$2 V, $$3 C"; \
-	      signoff sim $(CONFIG) setup_hold --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	          --out build/setup-hold/$$1_$$2_$$3 2>&1 ) > build/setup-hold/$$1_$$2_$$3.log & \
-	done; wait
+	      signoff sim $(CONFIG) $(SETUP_HOLD_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	          -j 4 --out build/setup-hold/$$1_$$2_$$3 2>&1 ) > build/setup-hold/$$1_$$2_$$3.log'
 	for point in $(SETUP_HOLD_POINTS); do \
 	    cat build/setup-hold/$$(echo $$point | tr ':' '_').log; \
 	done | tee runs/setup_hold.log
-
-setup-hold-fast-cold: netlists layout
-	mkdir -p runs
-	signoff sim $(CONFIG) setup_hold_fast_cold --corner ff --at vdd=1.95 --at temp=-40 \
-	    --out build/setup-hold/ff_1.95_-40 2>&1 | tee runs/setup_hold_fast_cold.log
 
 # Function at typical with RWL5 held low in a copy, recorded in runs/
 stuck-rwl:
