@@ -262,10 +262,11 @@ run is named.
      - Setup and hold at the macro's pins include the test mux, and the
        flow's fast corner has no measured core figure.
      - minor
-     - setup_hold runs at ff, 1.95 V, -40 C with make setup-hold. The mux
-       ahead of the latches and the flow's constraints come with the
-       logic (listed in signoff/pending).
-     - make setup-hold (runs/setup_hold.log)
+     - The setup and hold benches run at ff, 1.95 V, -40 C with make
+       setup-hold. The mux stands ahead of the latches in those benches,
+       and the flow constrains the mux outputs with the rows' 0.5 ns.
+     - make setup-hold at tt, ff, fs and ff at 1.95 V, -40 C
+       (runs/setup_hold.log)
    * - R19
      - With extraction and every row, CI would take 55 minutes or more on
        7 lanes, and a fault that reran the function bench would pass the
