@@ -173,6 +173,8 @@ meeting only within 1 uV, so the lobe ran open at its end. Curves within
 butterfly measurement. The run above is the one after the fix.
 
 The setup and hold search at ff, 1.95 V, -40 C, the flow's fast corner,
-needs true gmin stepping for every one of its 120 operating points there
-and takes about 1.3 minutes each. It was stopped after 26 transients and
-stands in signoff/pending (`make setup-hold-fast-cold`).
+needed true gmin stepping for every one of its 120 operating points there,
+about 1.3 minutes each, and was stopped after 26 transients. The search
+now solves one operating point a bench and starts every trial from it
+(design notes 3.1), and `make setup-hold` ran it to its end at commit
+ad92239 with every setup and hold at most 0.094 ns (runs/setup_hold.log).

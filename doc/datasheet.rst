@@ -171,7 +171,7 @@ The clock runs at 50 MHz (20 ns cycle, 10 ns high). No other cycle time
 has been simulated.
 
 The whole-macro figures of the next table come from the CI run of commit
-5bbe118 on extracted cells. The function rows write a checkerboard and
+535f2df on extracted cells. The function rows write a checkerboard and
 its inverse through the test mux and the core and read them back, and a
 read counts only in a cycle in which SAE fired.
 
@@ -181,11 +181,11 @@ Figure                                               Limit      Worst    Where
 Checkerboard and inverse, bits correct               512 of 512 512      every corner
 Write, WL rise to storage-node flip                  3 ns       0.78 ns  ss, 1.35 V, -40 C
 Written cell holds its state 2 ns after WL falls     pass       pass     every corner, 1.35 V
-CLK at the core to the selected RWL at the replica   1.4 ns     1.331 ns ss, 1.35 V, -40 C
+CLK at the core to the selected RWL at the replica   1.4 ns     1.335 ns ss, 1.35 V, -40 C
 ==================================================== ========== ======== ====================
 
 The read access at 1.35 V, the supply at which it is specified, is given
-in ns in the next table for each corner (CI run of commit 5bbe118,
+in ns in the next table for each corner (CI run of commit 535f2df,
 extracted cells). The limit is 6 ns, and the stretch target of 4 ns is
 missed at ss, -40 C alone.
 
@@ -208,38 +208,37 @@ of `make datasheet-runs` at commit 5bbe118, extracted cells).
 Setup and hold of each input at the macro's pins, through the test mux
 and its clock leg, are given in the next table, in ns, at each corner's
 own supply and temperature (tt 1.8 V, 27 C, ss and sf 1.35 V, -40 C, ff
-and fs 1.95 V, 125 C). The ss and sf columns come from the CI run of
-commit 5bbe118 and the tt, ff and fs columns from `make setup-hold` at
-commit 05d6836, whose circuits are the same, all on extracted cells. The
-limit is 0.5 ns, and a negative setup means that the input may change
-after the edge.
+and fs 1.95 V, 125 C) and at ff, 1.95 V, -40 C, the fast corner of the
+engine's flow. The ss and sf columns come from the CI run of commit
+535f2df and the others from `make setup-hold` on the benches of commit
+ad92239, all on extracted cells. The limit is 0.5 ns, and a negative
+setup means that the input may change after the edge.
 
-======================= ======= ======= ======= ======= =======
-Figure (ns)             tt      ss      ff      sf      fs
-======================= ======= ======= ======= ======= =======
-Address setup           0.02    0.17    0.02    0.19    0.02
-Address hold            0.13    0.34    0.09    0.33    0.11
-Data setup              -0.05   -0.09   -0.05   -0.05   -0.06
-Data hold               0.13    0.36    0.09    0.33    0.13
-CEN and WEN setup       0.05    0.33    0.05    0.36    0.03
-CEN and WEN hold        0.13    0.36    0.09    0.33    0.13
-======================= ======= ======= ======= ======= =======
+=========== ======= ======= ======= ======= ======= ==========
+Figure (ns) tt      ss      ff      sf      fs      ff, -40 C
+=========== ======= ======= ======= ======= ======= ==========
+A setup     0.000   0.156   -0.016  0.188   0.000   0.000
+A hold      0.125   0.344   0.094   0.328   0.109   0.094
+D setup     -0.047  -0.109  -0.047  -0.063  -0.078  -0.031
+D hold      0.141   0.344   0.094   0.328   0.125   0.094
+WEN setup   0.047   0.297   0.031   0.281   0.031   0.031
+WEN hold    0.141   0.344   0.094   0.328   0.125   0.094
+CEN setup   0.063   0.281   0.016   0.313   0.016   0.031
+CEN hold    0.063   0.328   0.063   0.328   0.016   0.047
+=========== ======= ======= ======= ======= ======= ==========
 
 An input is judged on a write and a read of word 10 next to word 5, with
 every address pin moving. The operation is correct when the cells take
 the right value, no other WL or RWL rises above 10% of VDD, and the
 selected line reaches 50% at most 50 ps later than with the input in good
-time. The search steps are 16 ps. The search at ff, 1.95 V, -40 C has not
-run to its end, because each of its operating points there needs true
-gmin stepping. Its first 38 transients (commit c7e8b9e) gave a write
-address setup of 0.00 ns, a write address hold of 0.09 ns and a data
-setup of -0.02 ns.
+time. The search steps are 15.6 ps. CEN is judged on a write, WEN on a
+read and a write.
 
 4. Margins
 ==========
 
 The cell and read-path margins are given in the next table, from the CI
-run of commit 5bbe118 on extracted cells. Read SNM and write margin are
+run of commit 535f2df on extracted cells. Read SNM and write margin are
 the mean minus 3 sigma of 40 fixed-seed mismatch samples at each corner.
 The replica margin is the time from the last data sense trip to SAE, over
 40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
@@ -251,7 +250,7 @@ Figure                             Limit      Worst    Where
 ================================== ========== ======== ===================
 Read SNM, RWL high                 200 mV min 400.4 mV sf, 1.35 V
 Write margin, bitline sweep        150 mV min 308.0 mV fs, 1.35 V
-Replica margin, mean               0 ps min   782 ps   sf, 1.35 V, 125 C
+Replica margin, mean               0 ps min   786 ps   sf, 1.35 V, 125 C
 Replica margin, sigma over mean    0.2222 max 0.122    fs, 1.35 V, -40 C
 Output stage holds the value read  pass       pass     240 samples
 ================================== ========== ======== ===================
@@ -269,7 +268,7 @@ table.
 ==================
 
 The standby currents are given in the next table, from the CI run of
-commit 5bbe118. The array's figure is per bit, with all lines at their
+commit 535f2df. The array's figure is per bit, with all lines at their
 standby levels, taken from the worse of all 0 and all 1 stored. The
 macro's figures are drawn from VDD and VDDA together with CEN high and
 CLK stopped, and are held to the array's limit of 50 nA a bit applied to
@@ -295,7 +294,7 @@ open.
 ==========================
 
 The supply power with reads and writes alternating at 50 MHz is given in
-the next table, from the CI run of commit 5bbe118 on extracted cells,
+the next table, from the CI run of commit 535f2df on extracted cells,
 against a limit of 1 mW. It is drawn from VDD and VDDA together, test mux
 included, and averaged over eight whole cycles, one access a cycle. The
 energy per access is that power multiplied by the 20 ns cycle, which
@@ -310,7 +309,7 @@ Energy per access           5.09 pJ   tt, 1.8 V, 27 C
 
 The energy of a read and of a write alone, as the model takes them from
 the block runs of its bench at each corner, is given in the next table
-(CI run of commit 5bbe118, model bench, extracted cells). The block runs
+(CI run of commit 535f2df, model bench, extracted cells). The block runs
 leave out the test mux.
 
 ====================== ====== ====== ====== ====== ======
@@ -326,7 +325,7 @@ Write                  3.64   1.93   4.86   1.85   4.83
 The data retention voltage is the lowest VDDA at which both lobes of the
 hold butterfly of bitcell9t stay open, stepped down by 25 mV with the
 bitlines at VDD. Its stretch target is 0.8 V at 27 C, typical. The next
-table gives the typical figure from the CI run of commit 5bbe118 and the
+table gives the typical figure from the CI run of commit 535f2df and the
 highest figures of the 13 crossings of process, supply and temperature
 from `make crossings` at commit bfd05c5, all on the extracted cell.
 
@@ -345,7 +344,7 @@ through a header is not built.
 ==================
 
 The array is drawn in Magic from the kit's device generators under the
-ordinary logic rules. In the CI run of commit 5bbe118 it was clean in
+ordinary logic rules. In the CI run of commit 535f2df it was clean in
 KLayout's DRC deck and Magic's full rules, and netgen LVS matched 2,448
 devices and 83 ports. The sizes on the cells' frames are given in the
 next table.
@@ -397,7 +396,7 @@ Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine and
 =========================== ========================================= ===================================================
 
 The model, the logic and the flow gave the figures in the next table
-(CI run of commit 5bbe118). The model's read access is the sum of its
+(CI run of commit 535f2df). The model's read access is the sum of its
 clock buffer, decode, read bitline, replica lag and output stage delays,
 each taken from block runs at the corner, and is compared with the full
 read path of the core on extracted cells at the same corner.
@@ -405,7 +404,7 @@ read path of the core on extracted cells at the same corner.
 =========================================================== ======== =========================
 Figure                                                      Limit    Value
 =========================================================== ======== =========================
-Model read access against the core, worst corner            15%      0.85% (ff)
+Model read access against the core, worst corner            15%      0.65% (ff)
 Full March C- against the model, every corner               0        0 failures
 March C- engine testbench, Icarus and Verilator             0        0 failures (9 cases each)
 Engine and mux outputs unknown after reset, Icarus          0        0

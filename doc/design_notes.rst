@@ -276,7 +276,7 @@ hold 0.38 ns or less. The macro draws 2.66 uA with CLK low and 1.96 uA
 with CLK high at ff, 1.95 V, 125 C.
 
 1.22 Row lines heavier once drawn
---------------------------------
+---------------------------------
 
 With the extracted cells RWL carries 27.5 fF of drawn wire (1.62 fF a
 cell) where 10 fF had been estimated, and the decoder bench gave 1.368 ns

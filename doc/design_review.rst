@@ -173,8 +173,8 @@ setup_hold bench at ss on the schematic, made while the fix was designed.
        tt, ff, fs and ff at 1.95 V, -40 C. The datasheet, the model and
        the flow's constraints on the mux outputs are to carry them (listed
        with those parts).
-     - setup_address, hold_address, setup_data, hold_data, setup_control
-       and hold_control rows
+     - setup_address, hold_address, setup_data, hold_data, setup_wen,
+       hold_wen, setup_cen and hold_cen rows
    * - S4
      - A replica margin accepted at mean minus 3 sigma lets roughly one
        macro in four return a wrong bit, because the margin rule needs
@@ -278,3 +278,36 @@ run is named.
        seven lanes, since a whole-core run holds about 2.9 GB.
      - the CI wall time recorded in the README
 
+
+A review of the complete macro and of the plan beyond the specification
+added the cases in the next table. They were found by hand estimates and
+short runs of single devices, cells and leaf blocks. Only the cases taken
+up so far are listed, and the others come with the parts that they
+concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The last clean-clone CI run took 46 minutes, and two on another
+       8-core machine took 89 and 82 minutes and failed, because both
+       setup and hold searches passed their time-out. Each of their 120
+       transients solved its own operating point. The drawn periphery,
+       its leaf rows, the retention benches and the extracted core would
+       add about 135 to 180 CPU-minutes on at most seven whole-core
+       lanes.
+     - critical
+     - The setup and hold searches are four benches by pin group, each
+       of which solves one operating point and starts every trial from
+       it (design notes 3.1). signoff gets a lane a core, at most seven.
+       Benches take steps of up to 50 ps where they took 20 or 25 ps
+       between edges (3.3). make check prints each bench's time and
+       .ci/run the CPU time of the whole check, and every new bench
+       states its CPU time and runs where its figure is worst.
+     - @@CI

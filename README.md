@@ -33,7 +33,7 @@ buffer, so the mux delay largely cancels in the setup and hold at the
 macro's pins. The engine and mux go through Yosys and the stock
 OpenROAD flow on sky130_fd_sc_hd (flow/), and the mapped mux, typed out
 as the kit's cells (spice/test_mux.spice), stands in front of the core in
-the function, power, read_access and setup_hold benches. A real-number
+the function, power, read_access and setup and hold benches. A real-number
 SystemVerilog model of the core (rtl/ninecell_model.sv) takes its delays,
 standby current and energy from block runs at each corner.
 
@@ -88,10 +88,10 @@ pins less RST_N, TM and the three self-test outputs.
 
 ### 3.1 Sign-off run
 
-The figures below come from the CI run of commit 5bbe118 on 2026-12-26
+The figures below come from the CI run of commit 535f2df on 2026-12-26
 (`.ci/run` on a fresh clone with an empty HOME, which runs `make check`).
 `signoff run signoff/array.toml` and `signoff run signoff/ninecell.toml`
-both ended in SIGNOFF PASS, with all 28 items of the macro's specification
+both ended in SIGNOFF PASS, with all 30 items of the macro's specification
 table met and all four planted faults caught. In every bench bitcell9t
 and replica9t are simulated as extracted from the drawn layout
 (capacitance only), and the kit cells of the test mux as extracted from
@@ -120,7 +120,7 @@ model in Icarus against the core on extracted cells.
 | Write margin, mean minus 3 sigma of 40 samples         | 150 mV min          | 308.0 mV  | fs, 1.35 V            | extracted cells |
 | Array standby leakage per bit                          | 50 nA               | 0.481 nA  | ff, 1.95 V, 125 C     | extracted array |
 | Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.255 mW  | tt                    | extracted cells |
-| Model read access against the transistors              | 15%                 | 0.85%     | ff                    | model           |
+| Model read access against the transistors              | 15%                 | 0.65%     | ff                    | model           |
 | Full March C- against the model, failures              | 0                   | 0         | all five corners      | model           |
 | Data retention voltage (stretch)                       | 0.8 V               | 0.175 V   | tt                    | extracted cells |
 
@@ -149,9 +149,9 @@ applied to all 256 bits.
 | Figure                                                 | Limit      | Worst      | Where                 | View            |
 |--------------------------------------------------------|------------|------------|-----------------------|-----------------|
 | Written cell holds its state 2 ns after WL falls       | pass       | pass       | every corner, 1.35 V  | extracted cells |
-| CLK at the core to the selected RWL at the replica column | 1.4 ns  | 1.331 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| CLK at the core to the selected RWL at the replica column | 1.4 ns  | 1.335 ns   | ss, 1.35 V, -40 C     | extracted cells |
 | Only the addressed WL and RWL rise                     | pass       | pass       | every corner, 1.35 V  | extracted cells |
-| Replica margin, mean                                   | 0 ps min   | 782 ps     | sf, 1.35 V, 125 C     | extracted cells |
+| Replica margin, mean                                   | 0 ps min   | 786 ps     | sf, 1.35 V, 125 C     | extracted cells |
 | Replica margin, sigma over mean                        | 0.2222     | 0.122      | fs, 1.35 V, -40 C     | extracted cells |
 | Output stage holds the value read, every sample        | pass       | pass       | 240 samples           | extracted cells |
 | Macro standby current, CLK stopped low                 | 12.8 uA    | 2.78 uA    | ff, 1.95 V, 125 C     | extracted cells |
@@ -168,7 +168,7 @@ applied to all 256 bits.
 The model's parameters come from block runs at each corner, at the
 corner's own supply and temperature, and its read access is the sum of
 five of them. The next table gives them with the full read path of the
-core on extracted cells (CI run of 5bbe118, model bench). March C- ran in
+core on extracted cells (CI run of 535f2df, model bench). March C- ran in
 Icarus against the model at every corner with no failure. The setup and
 hold window of the model is the rows' own 0.5 ns, which CI holds at every
 corner.
@@ -181,8 +181,8 @@ corner.
 | Data trip to SAE (replica lag)    | 0.399  | 1.107  | 0.315  | 0.948  | 0.363  |
 | SAE to Q                          | 0.199  | 0.554  | 0.165  | 0.489  | 0.198  |
 | Model read access                 | 1.526  | 4.238  | 1.209  | 3.513  | 1.456  |
-| Core read access, full path       | 1.517  | 4.237  | 1.199  | 3.520  | 1.448  |
-| Error (%)                         | 0.59   | 0.02   | 0.85   | 0.19   | 0.56   |
+| Core read access, full path       | 1.520  | 4.240  | 1.201  | 3.521  | 1.449  |
+| Error (%)                         | 0.41   | 0.04   | 0.65   | 0.23   | 0.50   |
 | Write, CLK to flip                | 0.807  | 2.854  | 0.635  | 2.899  | 0.726  |
 | Standby current (uA)              | 0.398  | 0.175  | 2.545  | 0.150  | 1.816  |
 | Energy per read (pJ)              | 5.69   | 2.92   | 7.67   | 2.82   | 7.53   |
@@ -195,38 +195,44 @@ clock leg of the wrapper that the read_access row includes.
 
 Setup and hold at the macro's pins, through the test mux and its clock
 leg, are given in the next table, at each corner's own supply and
-temperature. A pin is judged on a write and a read of word 10 next to
-word 5, with every address pin moving. The operation is correct when the
-cells take the right value, no other WL or RWL rises above 10% of VDD, and
-the selected line reaches 50% at most 50 ps later than with the pin in
-good time. The search steps are 16 ps, and a negative setup means the
-input may arrive after the edge. CEN is judged on a write, WEN on both.
-The ss and sf columns come from the CI run of 5bbe118, and the tt, ff and
-fs columns from `make setup-hold` at commit 05d6836 (runs/setup_hold.log),
-whose circuits are the same.
+temperature and at ff, 1.95 V, -40 C, the fast corner of the logic flow.
+A pin is judged on a write and a read of word 10 next to word 5, with
+every address pin moving. The operation is correct when the cells take
+the right value, no other WL or RWL rises above 10% of VDD, and the
+selected line reaches 50% at most 50 ps later than with the pin in good
+time. The search steps are 15.6 ps, and a negative setup means the input
+may arrive after the edge. CEN is judged on a write, WEN on both. The ss
+and sf columns come from the CI run of 535f2df, and the others from `make
+setup-hold` on the benches of commit ad92239 (runs/setup_hold.log).
 
-| Figure (ns, at most 0.5) | tt     | ss    | ff     | sf    | fs     |
-|--------------------------|--------|-------|--------|-------|--------|
-| Address setup            | 0.02   | 0.17  | 0.02   | 0.19  | 0.02   |
-| Address hold             | 0.13   | 0.34  | 0.09   | 0.33  | 0.11   |
-| Data setup               | -0.05  | -0.09 | -0.05  | -0.05 | -0.06  |
-| Data hold                | 0.13   | 0.36  | 0.09   | 0.33  | 0.13   |
-| CEN and WEN setup        | 0.05   | 0.33  | 0.05   | 0.36  | 0.03   |
-| CEN and WEN hold         | 0.13   | 0.36  | 0.09   | 0.33  | 0.13   |
+| Figure (ns, at most 0.5) | tt     | ss     | ff     | sf     | fs     | ff, -40 C |
+|--------------------------|--------|--------|--------|--------|--------|-----------|
+| Address setup            | 0.000  | 0.156  | -0.016 | 0.188  | 0.000  | 0.000     |
+| Address hold             | 0.125  | 0.344  | 0.094  | 0.328  | 0.109  | 0.094     |
+| Data setup               | -0.047 | -0.109 | -0.047 | -0.063 | -0.078 | -0.031    |
+| Data hold                | 0.141  | 0.344  | 0.094  | 0.328  | 0.125  | 0.094     |
+| WEN setup                | 0.047  | 0.297  | 0.031  | 0.281  | 0.031  | 0.031     |
+| WEN hold                 | 0.141  | 0.344  | 0.094  | 0.328  | 0.125  | 0.094     |
+| CEN setup                | 0.063  | 0.281  | 0.016  | 0.313  | 0.016  | 0.031     |
+| CEN hold                 | 0.063  | 0.328  | 0.063  | 0.328  | 0.016  | 0.047     |
 
-The search at ff, 1.95 V, -40 C, the fast corner of the logic flow, has
-not run to its end, because every operating point there needs true gmin
-stepping. At commit c7e8b9e it ran 38 of its 120 transients in 34
-minutes before it was stopped to free memory for CI, which gave a write
-address setup of 0.00 ns, a write address hold of 0.09 ns and a data
-setup of -0.02 ns. It stands in signoff/pending.
+Each pin group is a bench of its own (address, WEN, data, CEN), which
+solves one operating point and starts each of its trials from it, so the
+search at ff, 1.95 V, -40 C, where each operating point needs about half
+a minute of gmin stepping, now runs to its end. The selected line's 50%
+time is interpolated between time points (design notes 3.2), where the
+first complete macro read it on points 25 ps apart. Against that
+macro's table (CI run of 5bbe118 and `make setup-hold` at 05d6836), every
+figure is within two search steps, except the CEN and WEN setup at sf,
+which fell from 0.36 to 0.31 ns, since the old reading put the push-out
+limit as close as 25 ps there.
 
 ### 3.4 Layout
 
 The array is drawn by layout/array.tcl from the kit's device generators
 under the ordinary logic rules, and is clean in KLayout's DRC deck and
 Magic's full rules, with netgen LVS matching 2,448 devices and 83 ports
-(CI run of 5bbe118). The next table gives the sizes, on the cells' frames.
+(CI run of 535f2df). The next table gives the sizes, on the cells' frames.
 
 | Item                      | Size                                                   |
 |---------------------------|--------------------------------------------------------|
@@ -271,7 +277,7 @@ run through the test mux on extracted cells at commit 5bbe118, sensed all
 
 ### 3.6 Planted faults
 
-The four planted faults were caught in the CI run of 5bbe118. An upper
+The four planted faults were caught in the CI run of 535f2df. An upper
 predecoder that takes AL2 on both inputs in place of AL2 and AL3 failed
 decoder_rows at every corner. Dummy read stacks on the replica bitline
 with their RWL tied to VDDA in place of VSS gave 35,805 nA a bit of
@@ -287,27 +293,69 @@ array's LVS.
 
 ### 3.7 CI time and cost
 
-The CI run took 2503 s (42 minutes) on 8 cores, over the 30 minutes that
-CI aims at and within its 45-minute limit. A last run of `.ci/run` on a
-fresh clone of 32eb7e2, whose changes since 5bbe118 are in documents,
-plots and runs/ alone, took 2742 s (46 minutes) with the same
-verdicts. The array's configuration
-runs first and takes under a minute. The macro's then runs on seven
-lanes, since a whole-core run holds about 3.1 GB. Its spec check took
-2346 s and its faults 107 s. signoff starts the rows of the locked
-specification first, so the two setup and hold searches, each about 20
-minutes with the test mux and its clock leg in front, start only after
-17 minutes and set the time, with the 240 replica-margin samples beside
-them. The model bench took 4 to 5 minutes a corner and the logic and
-flow benches under 2 minutes each.
+A run of `.ci/run` on a fresh clone of 535f2df with an empty HOME, on 8
+cores, took 1807 s (30 minutes) and 11,500 s of CPU (192 minutes, user
+and system, children included), with both configurations ending in
+SIGNOFF PASS. The array's configuration runs first, on two lanes, and
+takes under a minute. `make check` then gives the macro's configuration a
+lane a core, at most seven, since a whole-core run holds about 3.1 GB of
+the machine's 23 GB. Its spec check took 1674 s and its faults 75 s.
+
+After signoff, `make check` prints the time of each bench, summed over
+its runs (measure/run_times.py, from the first to the last file written
+in each run folder). Every run is one ngspice thread, so this is its CPU
+time while it shares the machine with the other lanes. The next table
+gives those of the run above. Time-outs are those of the configuration,
+and no run came within half of its own.
+
+| Bench                 | Runs | CPU minutes | Longest run (min) | Time-out (min) |
+|-----------------------|------|-------------|-------------------|----------------|
+| function              | 5    | 68.5        | 14.2              | 120            |
+| replica_margin        | 240  | 33.9        | 0.2               | 30             |
+| read_access           | 10   | 25.4        | 2.7               | 60             |
+| model                 | 5    | 16.9        | 3.6               | 30             |
+| setup_hold_address    | 2    | 6.7         | 3.5               | 30             |
+| write_time            | 10   | 6.2         | 0.7               | 60             |
+| setup_hold_wen        | 2    | 6.1         | 3.5               | 30             |
+| setup_hold_data       | 2    | 3.8         | 2.0               | 30             |
+| setup_hold_cen        | 2    | 3.3         | 1.7               | 30             |
+| decoder               | 10   | 2.9         | 0.4               | 30             |
+| standby               | 2    | 2.7         | 1.6               | 30             |
+| write_margin          | 400  | 2.4         | 0.0               | 30             |
+| power                 | 1    | 2.4         | 2.4               | 60             |
+| snm                   | 200  | 1.5         | 0.0               | 30             |
+| flow                  | 1    | 1.5         | 1.5               | 15             |
+| logic                 | 1    | 0.9         | 0.9               | 30             |
+| leakage               | 1    | 0.3         | 0.3               | 30             |
+| drv                   | 1    | 0.1         | 0.1               | 30             |
+| fault aliased_predecoder | 13 | 3.6        | 1.2               |                |
+| fault last_fail_address | 2  | 1.4         | 0.7               |                |
+| fault dummy_tied_high | 4    | 0.7         | 0.4               |                |
+| All runs              | 914  | 191.1       |                   |                |
+
+The first complete macro's CI took 42 to 46 minutes here and 82 and 89
+minutes on another 8-core machine, where both setup and hold searches
+passed their 40-minute time-out. Each search then ran 120 transients in
+one bench, every one with its own operating point, and started after the
+locked rows. A run of that configuration on six lanes here, beside
+setup and hold runs of this work and stopped before its end, gave 70
+CPU-minutes for function, 28 for model, 27 for read_access and 7 for
+decoder, and 0.26 minutes a replica-margin sample (about 62 for all 240),
+and its two searches had taken 15 minutes each when it was stopped. The
+searches are now four benches a corner with one operating point each
+(section 3.3). The replica-margin and decoder benches and the model's
+full path take steps of up to 50 ps where they took 20 or 25 ps between
+edges (design notes 3.3), which moved their figures by 4 ps at most.
 
 On the function bench at tt (65 cycles), the whole core costs 9.3 s of
 one thread a simulated 20 ns cycle with the extracted cells and 7.0 s on
 the schematic with no wire loads (606 s and 454 s, standalone runs of
 commit 16fa80d), a factor of 1.33. The first landing's schematic with
 estimated wire and 64 dummy stacks cost 11.5 to 12.1 s a cycle. All are
-above the 6 s budget. In the CI run of 5bbe118 the five function runs,
-with the test mux in front, took 12 to 15 minutes beside six other lanes.
+above the 6 s budget. In the CI run of 535f2df the five function runs,
+with the test mux in front, took 731 to 846 s (11.2 to 13.0 s a cycle)
+beside six other lanes, since whole-core runs side by side share the
+memory bandwidth.
 
 ## 4. Use
 
@@ -316,7 +364,7 @@ Verilator with a C++ compiler, Yosys with its slang frontend, OpenROAD
 and the stock OpenROAD flow under FLOW_HOME, the SKY130 PDK under
 PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only a
 run of `signoff` that ends in SIGNOFF PASS is signed off. Both
-configurations end in SIGNOFF PASS in the CI run of 5bbe118.
+configurations end in SIGNOFF PASS in the CI run of 535f2df.
 Every make target that needs NumPy, matplotlib or pytest first builds
 build/venv from requirements.txt.
 
@@ -342,8 +390,7 @@ too long for CI keep their output in runs/.
 | layout                  | Magic runs layout/array.tcl and writes build/gds/{bitcell9t,replica9t,array}.gds |
 | png                     | redraws doc/bitcell9t.png, doc/replica9t.png and doc/array.png       |
 | crossings               | the shortest benches at the 13 crossings of the ranges (runs/crossings.log) |
-| setup-hold              | setup and hold at tt, ff and fs (runs/setup_hold.log)                |
-| setup-hold-fast-cold    | setup and hold at ff, 1.95 V, -40 C (about 2.5 hours)                |
+| setup-hold              | setup and hold at tt, ff, fs and ff at 1.95 V, -40 C (runs/setup_hold.log) |
 | stuck-rwl               | function at tt with RWL5 held low in a copy (runs/stuck_rwl_tt.log)  |
 | march-tt                | transistor-level March C- at typical (runs/march_cm_tt.log)          |
 | synth                   | Yosys alone on the engine and mux, for spice/test_mux.spice          |
@@ -370,8 +417,6 @@ The table below lists the source folders.
 
 signoff/pending lists every row not met and every part not built yet, and
 CI prints it. Every part of the specification is built and every row is
-met. The setup and hold search at ff, 1.95 V, -40 C has not run to its
-end (section 3.3) and is the one item on the list. The 4 ns stretch row
-of read access is missed at ss, 1.35 V, -40 C (section 3.1) and gates
-nothing. The periphery is not drawn, so the macro's area is that of the
+met, so the list holds no row. The 4 ns stretch row of read access is
+missed at ss, 1.35 V, -40 C (section 3.1) and gates nothing. The periphery is not drawn, so the macro's area is that of the
 array and the routed engine and mux alone.
