@@ -310,4 +310,6 @@ concern.
        between edges (3.3). make check prints each bench's time and
        .ci/run the CPU time of the whole check, and every new bench
        states its CPU time and runs where its figure is worst.
-     - @@CI
+     - The CI run of 535f2df on a fresh clone: 1807 s on 8 cores and
+       192 CPU-minutes, with no run past half its time-out (README,
+       section 3.7)
