@@ -301,6 +301,16 @@ takes under a minute. `make check` then gives the macro's configuration a
 lane a core, at most seven, since a whole-core run holds about 3.1 GB of
 the machine's 23 GB. Its spec check took 1674 s and its faults 75 s.
 
+The same commit was run again by `.ci/run` on a fresh clone with an empty
+HOME, held to two cores by taskset, so that `make check` gave signoff two
+lanes. It took 5017 s (84 minutes) and 9,877 s of CPU (165 minutes), with
+both configurations ending in SIGNOFF PASS and the same setup and hold
+figures, within the workplace's 120 minutes for CI. Its spec check took
+4843 s and its faults 126 s, and no run came within half of its
+time-out. The runs cost less CPU on two lanes than on seven (a function
+run 12.3 against 13.7 minutes on average, a replica-margin sample 6.8
+against 8.5 s), since fewer whole-core runs share the memory bandwidth.
+
 After signoff, `make check` prints the time of each bench, summed over
 its runs (measure/run_times.py, from the first to the last file written
 in each run folder). Every run is one ngspice thread, so this is its CPU
