@@ -229,7 +229,7 @@ run is named.
      - Every measured row and column is built from bitcell9t and
        replica9t instances, which carry their own extracted wire. Lumped
        loads stand only on rows that nothing measures.
-     - replica_margin, decoder and setup_hold rows on extracted cells
+     - replica_margin, decoder and setup and hold rows on extracted cells
    * - R15
      - Start checks that multiply in each cell's check, or that print a
        failed check and go on, pass when a probed node is missing.
