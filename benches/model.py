@@ -37,8 +37,9 @@ BITLINE_FF = 15
 RULE = "* " + "-" * 63
 GRID_PS = 20
 
-# The setup and hold benches run only at ss and sf in CI, so the model takes the
-# setup and hold rows' own 0.5 ns limit, which CI holds at every corner.
+# The setup and hold benches run only at ss and sf in CI, so the model
+# takes the setup and hold rows' own 0.5 ns limit, which CI holds at every
+# corner.
 SETUP_NS = 0.5
 HOLD_NS = 0.5
 
