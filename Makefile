@@ -107,12 +107,14 @@ fresh: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# The array's configuration takes under a minute and runs first, since
-# its leakage run holds 1.9 GB beside the macro's lanes
+# The array's configuration takes under a minute and runs first, on its
+# own, since its leakage run holds 1.9 GB. Each bench's time is printed
+# whether or not the macro's configuration passed.
 signoff: netlists layout
 	signoff run signoff/array.toml -j $(ARRAY_LANES)
 	signoff run $(CONFIG) -j $(LANES); status=$$?; \
-	    $(PYTHON) -m measure.run_times build/signoff/ninecell --config $(CONFIG); exit $$status
+	    $(PYTHON) -m measure.run_times build/signoff/ninecell --config $(CONFIG) || status=1; \
+	    exit $$status
 
 check: fresh test signoff
 

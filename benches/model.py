@@ -3,7 +3,6 @@
 # model.py: model parameters from block runs, checked on the core
 # ---------------------------------------------------------------
 import importlib.util
-import math
 import os
 import subprocess
 import sys
@@ -13,6 +12,7 @@ sys.path.insert(0, ROOT)
 
 from measure.access import AccessError, access_times, settle_time  # noqa: E402
 from measure.datafile import DataError, load, printed_figures  # noqa: E402
+from measure.ngspice import SimulationError, environment, run_deck  # noqa: E402
 
 
 def generator(folder, name):
@@ -45,49 +45,7 @@ HOLD_NS = 0.5
 
 
 class BenchError(Exception):
-    """A simulation that failed or a figure that could not be read."""
-
-
-# ---------------------------------------------------------------
-# Corner and run folder
-# ---------------------------------------------------------------
-def environment():
-    # ngspice finds signoff's own .spiceinit (one thread, HSPICE compatibility)
-    # through SPICE_USERINIT_DIR, so no deck may run without it
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's init")
-    try:
-        return {
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"corner variables incomplete ({error})") from None
-
-
-def run_deck(env, name, body, figures):
-    """Writes a deck into the run folder, runs ngspice on one thread and
-    returns the named figures that it printed."""
-    folder = env["dir"]
-    text = "\n".join([body[0], f".include {env['header']}", f".include {env['netlist']}"] + body[1:])
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text + "\n")
-
-    # A .spiceinit in the run folder would hide signoff's own, so none is written
-    process = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(process.stdout + process.stderr)
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {process.returncode}; see {name}.log")
-
-    values = printed_figures(process.stdout)
-    missing = [figure for figure in figures if figure not in values or not math.isfinite(values[figure])]
-    if missing:
-        raise BenchError(f"{name}: no figure {', '.join(missing)}; see {name}.log")
-    return values
+    """A logic simulation that failed or a result that could not be read."""
 
 
 def section(title):
@@ -605,6 +563,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, DataError, AccessError, OSError) as error:
+    except (BenchError, SimulationError, DataError, AccessError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

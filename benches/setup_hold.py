@@ -2,16 +2,14 @@
 # ---------------------------------------------------------------
 # setup_hold.py: setup and hold search of one pin group
 # ---------------------------------------------------------------
-import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.datafile import printed_figures  # noqa: E402
+from measure.ngspice import SimulationError, environment, run_deck  # noqa: E402
 
 RULE = "* " + "-" * 63
 
@@ -52,45 +50,13 @@ COLUMN_ROWS = [row for row in range(16) if row not in ROWS]
 LATCHES = ["cen", "wen", "a0", "a1", "a2", "a3", "d0"]
 LATCH_OUTPUTS = ["cenl", "wenl", "al0", "al1", "al2", "al3", "dl0"]
 
+CIRCUIT = [f".include {ROOT}/spice/test_mux.spice",
+           f".include {ROOT}/benches/row_loads.spice",
+           f".include {ROOT}/benches/setup_hold.spice"]
+
 
 class BenchError(Exception):
-    """A simulation that failed or a figure that could not be read."""
-
-
-def environment():
-    # ngspice finds signoff's own .spiceinit (one thread) through
-    # SPICE_USERINIT_DIR, so no deck may run without it
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's init")
-    try:
-        return {"dir": os.environ["SIGNOFF_DIR"],
-                "header": os.environ["SIGNOFF_HEADER"],
-                "netlist": os.environ["SIGNOFF_NETLIST"],
-                "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"corner variables incomplete ({error})") from None
-
-
-def run_deck(env, name, title, body):
-    """Writes a deck into the run folder and runs ngspice on it; returns
-    what ngspice printed."""
-    text = [title,
-            f".include {env['header']}",
-            f".include {env['netlist']}",
-            f".include {ROOT}/spice/test_mux.spice",
-            f".include {ROOT}/benches/row_loads.spice",
-            f".include {ROOT}/benches/setup_hold.spice"] + body + [".end"]
-    path = os.path.join(env["dir"], f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(text) + "\n")
-
-    # A .spiceinit in the run folder would hide signoff's own, so none is written
-    process = subprocess.run(["ngspice", "-b", path], cwd=env["dir"], capture_output=True, text=True)
-    with open(os.path.join(env["dir"], f"{name}.log"), "w") as handle:
-        handle.write(process.stdout + process.stderr)
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {process.returncode}; see {name}.log")
-    return process.stdout
+    """A start state off its forced values, or a bench called wrongly."""
 
 
 # ---------------------------------------------------------------
@@ -113,7 +79,7 @@ def start_deck():
 
     # A plain op ignores .ic, so the operating point is that of a short
     # transient, which holds each forced node and then lets it go
-    lines += ["", ".control", "tran 1p 2p", "wrnodev start.ic", ".endc"]
+    lines += ["", ".control", "tran 1p 2p", "wrnodev start.ic", ".endc", ".end"]
     return lines
 
 
@@ -175,7 +141,7 @@ def search_deck(group):
     lines += SEARCH_LOOP.format(max_step=MAX_STEP_PS).splitlines()
     for index, search in enumerate(searches):
         lines += [f"let {search[0]} = result_of[{index}]", f"echo \"{search[0]} = $&{search[0]}\""]
-    lines += ["end", ".endc"]
+    lines += ["end", ".endc", ".end"]
     return lines
 
 
@@ -391,15 +357,12 @@ def main():
     env = environment()
 
     # One operating point a run; every trial starts from it with uic
-    run_deck(env, "start", "Operating point of the setup and hold searches", start_deck())
+    run_deck(env, "start", ["Operating point of the setup and hold searches"] + CIRCUIT + start_deck(), [])
     print(f"start_cells = {check_start(env)}")
 
-    output = run_deck(env, f"search_{group}", f"Setup and hold of the {group} pins", search_deck(group))
-    values = printed_figures(output)
     names = [search[0] for search in SEARCHES[group]]
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        raise BenchError(f"search_{group}: no figure {', '.join(missing)}; see search_{group}.log")
+    values = run_deck(env, f"search_{group}", [f"Setup and hold of the {group} pins"] + CIRCUIT + search_deck(group),
+                      names)
 
     for name in names:
         print(f"{name} = {values[name]:.4f}")
@@ -411,6 +374,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError) as error:
+    except (BenchError, SimulationError, OSError) as error:
         print(f"setup_hold: {error}", file=sys.stderr)
         sys.exit(1)

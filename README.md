@@ -417,8 +417,8 @@ The table below lists the source folders.
 | tb/      | March C- testbench with planted faults, reset test, logic models of the instantiated kit cells |
 | flow/    | flow.py, the ORFS configuration, SDC and timing script of the engine and mux |
 | layout/  | array.tcl draws the leaf cells and the array in Magic; plot.py draws their pictures |
-| benches/ | ngspice decks; stimulus.py, replica_column.py and leakage_deck.py generate the whole-core, replica and leakage decks; model.py and logic.py are the model and logic benches |
-| measure/ | Python measurement of butterfly, write margin, leakage and access time       |
+| benches/ | ngspice decks; stimulus.py, replica_column.py and leakage_deck.py generate the whole-core, replica and leakage decks; model.py, logic.py and setup_hold.py are the model, logic and setup and hold benches |
+| measure/ | Python measurement of butterfly, write margin, leakage and access time, the command benches' ngspice runs, and each bench's time in a signoff run |
 | tests/   | pytest tests of the measurements, their cases, and the planted faults       |
 | signoff/ | sign-off configurations, the locked limits and the pending list             |
 | doc/     | the datasheet with plots.py, which draws its plots, the design review findings, design notes, crossings and layout pictures |
