@@ -114,6 +114,7 @@ signoff: netlists layout
 	signoff run signoff/array.toml -j $(ARRAY_LANES)
 	signoff run $(CONFIG) -j $(LANES); status=$$?; \
 	    $(PYTHON) -m measure.run_times build/signoff/ninecell --config $(CONFIG) || status=1; \
+	    echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "none"; \
 	    exit $$status
 
 check: fresh test signoff

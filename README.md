@@ -426,7 +426,8 @@ The table below lists the source folders.
 ## 5. Open items
 
 signoff/pending lists every row not met and every part not built yet, and
-CI prints it. Every part of the specification is built and every row is
-met, so the list holds no row. The 4 ns stretch row of read access is
-missed at ss, 1.35 V, -40 C (section 3.1) and gates nothing. The periphery is not drawn, so the macro's area is that of the
+`make check` prints it after signoff. Every part of the specification is
+built and every binding row is met. The list holds the 4 ns stretch row of
+read access, missed at ss, 1.35 V, -40 C (section 3.1), which gates
+nothing. The periphery is not drawn, so the macro's area is that of the
 array and the routed engine and mux alone.
