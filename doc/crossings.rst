@@ -177,4 +177,5 @@ needed true gmin stepping for every one of its 120 operating points there,
 about 1.3 minutes each, and was stopped after 26 transients. The search
 now solves one operating point a bench and starts every trial from it
 (design notes 3.1), and `make setup-hold` ran it to its end at commit
-ad92239 with every setup and hold at most 0.094 ns (runs/setup_hold.log).
+ad92239 with every setup and hold at most 0.094 ns on extracted cells
+(runs/setup_hold.log).

@@ -310,7 +310,7 @@ engine takes the release of RST_N through two registers before its first
 access, so a release close to the edge only delays the start.
 
 1.25 Test mux mapped to an inverter and o21ai
---------------------------------------------
+---------------------------------------------
 
 With only mux2 and the a2*o cells barred, ABC mapped each bit of the test
 mux to inv_1 and o21ai, which took 1.1 ns (o21ai_1) to 1.55 ns (o21ai_0)
@@ -544,7 +544,9 @@ which the 32-stack margin covers with sigma over mean still near 0.16.
 
 Each entry below was met when CI ran past its time, or when a bench's
 figure moved with its time step while that was mended. Figures come from
-`signoff sim` runs at ss, 1.35 V, -40 C unless another corner is named.
+`signoff sim` runs at ss, 1.35 V, -40 C unless another corner is named,
+with bitcell9t, replica9t and the mux's kit cells extracted and the
+periphery on its schematic.
 
 3.1 Setup and hold searches past their time-out
 -----------------------------------------------
@@ -631,3 +633,24 @@ breakpoint every 20 ps through each measured read, 2.5 times as many as
 read_access, whose 50 ps gave the same figure as 20 ps (1.31), and now
 takes the same 50 ps. The full path then gave 4.240 ns against 4.237 ns,
 and the model's error 0.04%.
+
+3.4 Saved operating point with every cell at mid-rail
+-----------------------------------------------------
+
+The first start run of the split searches solved a plain operating point
+and wrote it with wrnodev. A plain op ignores .ic, so every cell of the
+saved state sat at 0.55 V, and the search's start check found 7 of 53
+storage pairs apart and stopped the run. The start run now takes a 2 ps
+transient, whose operating point holds each forced node, and the bench
+checks every cell of the saved state against its forced value before any
+trial runs.
+
+3.5 Bisection steered by destroyed variables
+--------------------------------------------
+
+In the first search deck of the split benches, the variables first set
+after a transient (the trial's verdict among them) belonged to that
+transient's plot and were destroyed with it, so every bisection step
+moved the same way and the data setup and hold both came out 2.5 ns.
+Every variable of the search is now made in the const plot before the
+first transient, as in the deck before the split.

@@ -203,7 +203,9 @@ selected line reaches 50% at most 50 ps later than with the pin in good
 time. The search steps are 15.6 ps, and a negative setup means the input
 may arrive after the edge. CEN is judged on a write, WEN on both. The ss
 and sf columns come from the CI run of 535f2df, and the others from `make
-setup-hold` on the benches of commit ad92239 (runs/setup_hold.log).
+setup-hold` on the benches of commit ad92239 (runs/setup_hold.log), all
+with bitcell9t, replica9t and the mux's kit cells extracted and the
+periphery on its schematic.
 
 | Figure (ns, at most 0.5) | tt     | ss     | ff     | sf     | fs     | ff, -40 C |
 |--------------------------|--------|--------|--------|--------|--------|-----------|
