@@ -310,6 +310,7 @@ concern.
        between edges (3.3). make check prints each bench's time and
        .ci/run the CPU time of the whole check, and every new bench
        states its CPU time and runs where its figure is worst.
-     - CI runs of 535f2df on a fresh clone: 1807 s on 8 cores and 192
-       CPU-minutes, and 5017 s held to 2 cores and 165 CPU-minutes, with
-       no run past half its time-out (README, section 3.7)
+     - CI runs on a fresh clone: 535f2df in 1807 s on 8 cores and 192
+       CPU-minutes, and in 5017 s held to 2 cores and 165 CPU-minutes;
+       ac1abbd in 1869 s on 8 cores and 200 CPU-minutes. No run came
+       within half its time-out (README, section 3.7)

@@ -295,55 +295,61 @@ array's LVS.
 
 ### 3.7 CI time and cost
 
-A run of `.ci/run` on a fresh clone of 535f2df with an empty HOME, on 8
-cores, took 1807 s (30 minutes) and 11,500 s of CPU (192 minutes, user
+A run of `.ci/run` on a fresh clone of ac1abbd with an empty HOME, on 8
+cores, took 1869 s (31 minutes) and 11,992 s of CPU (200 minutes, user
 and system, children included), with both configurations ending in
-SIGNOFF PASS. The array's configuration runs first, on two lanes, and
-takes under a minute. `make check` then gives the macro's configuration a
-lane a core, at most seven, since a whole-core run holds about 3.1 GB of
-the machine's 23 GB. Its spec check took 1674 s and its faults 75 s.
+SIGNOFF PASS and the figures of section 3.1. It ran without a copy of the
+locked limits beside the clone, so its lock check had nothing to compare.
+The run of 535f2df, whose circuits and benches are the same, took 1807 s
+and 192 CPU-minutes with the lock compared and passed. The array's
+configuration runs first, on two lanes, and takes under a minute. `make
+check` then gives the macro's configuration a lane a core, at most seven,
+since a whole-core run holds about 3.1 GB of the machine's 23 GB. Its
+spec check took 1747 s and its faults 72 s.
 
-The same commit was run again by `.ci/run` on a fresh clone with an empty
-HOME, held to two cores by taskset, so that `make check` gave signoff two
-lanes. It took 5017 s (84 minutes) and 9,877 s of CPU (165 minutes), with
+After signoff, `make check` prints the time of each bench, summed over
+its runs (measure/run_times.py, from the first to the last file written
+in each run folder), and then the open items of signoff/pending. Every
+run is one ngspice thread, so this is its CPU time while it shares the
+machine with the other lanes. The next table gives those of the run of
+ac1abbd. Time-outs are those of the configuration, and no run came within
+half of its own.
+
+| Bench                    | Runs | CPU minutes | Longest run (min) | Time-out (min) |
+|--------------------------|------|-------------|-------------------|----------------|
+| function                 | 5    | 67.5        | 14.1              | 120            |
+| replica_margin           | 240  | 34.4        | 0.2               | 30             |
+| read_access              | 10   | 24.7        | 2.7               | 60             |
+| model                    | 5    | 18.8        | 3.9               | 30             |
+| setup_hold_address       | 2    | 9.1         | 4.6               | 30             |
+| setup_hold_wen           | 2    | 8.8         | 4.4               | 30             |
+| write_time               | 10   | 6.3         | 0.7               | 60             |
+| setup_hold_data          | 2    | 4.5         | 2.3               | 30             |
+| setup_hold_cen           | 2    | 4.4         | 2.2               | 30             |
+| decoder                  | 10   | 3.1         | 0.4               | 30             |
+| standby                  | 2    | 3.1         | 1.6               | 30             |
+| power                    | 1    | 2.6         | 2.6               | 60             |
+| write_margin             | 400  | 2.5         | 0.0               | 30             |
+| flow                     | 1    | 1.5         | 1.5               | 15             |
+| snm                      | 200  | 1.4         | 0.0               | 30             |
+| logic                    | 1    | 0.9         | 0.9               | 30             |
+| leakage                  | 1    | 0.3         | 0.3               | 30             |
+| drv                      | 1    | 0.1         | 0.1               | 30             |
+| fault aliased_predecoder | 13   | 3.5         | 1.2               |                |
+| fault last_fail_address  | 2    | 1.5         | 0.7               |                |
+| fault dummy_tied_high    | 4    | 0.5         | 0.3               |                |
+| All runs                 | 914  | 199.5       |                   |                |
+
+The commit 535f2df was also run by `.ci/run` on a fresh clone with an
+empty HOME, held to two cores by taskset, so that `make check` gave
+signoff two lanes. It took 5017 s (84 minutes) and 9,877 s of CPU (165 minutes), with
 both configurations ending in SIGNOFF PASS and the same setup and hold
 figures, within the workplace's 120 minutes for CI. Its spec check took
 4843 s and its faults 126 s, and no run came within half of its
 time-out. The runs cost less CPU on two lanes than on seven (a function
-run 12.3 against 13.7 minutes on average, a replica-margin sample 6.8
-against 8.5 s), since fewer whole-core runs share the memory bandwidth.
-
-After signoff, `make check` prints the time of each bench, summed over
-its runs (measure/run_times.py, from the first to the last file written
-in each run folder). Every run is one ngspice thread, so this is its CPU
-time while it shares the machine with the other lanes. The next table
-gives those of the run above. Time-outs are those of the configuration,
-and no run came within half of its own.
-
-| Bench                 | Runs | CPU minutes | Longest run (min) | Time-out (min) |
-|-----------------------|------|-------------|-------------------|----------------|
-| function              | 5    | 68.5        | 14.2              | 120            |
-| replica_margin        | 240  | 33.9        | 0.2               | 30             |
-| read_access           | 10   | 25.4        | 2.7               | 60             |
-| model                 | 5    | 16.9        | 3.6               | 30             |
-| setup_hold_address    | 2    | 6.7         | 3.5               | 30             |
-| write_time            | 10   | 6.2         | 0.7               | 60             |
-| setup_hold_wen        | 2    | 6.1         | 3.5               | 30             |
-| setup_hold_data       | 2    | 3.8         | 2.0               | 30             |
-| setup_hold_cen        | 2    | 3.3         | 1.7               | 30             |
-| decoder               | 10   | 2.9         | 0.4               | 30             |
-| standby               | 2    | 2.7         | 1.6               | 30             |
-| write_margin          | 400  | 2.4         | 0.0               | 30             |
-| power                 | 1    | 2.4         | 2.4               | 60             |
-| snm                   | 200  | 1.5         | 0.0               | 30             |
-| flow                  | 1    | 1.5         | 1.5               | 15             |
-| logic                 | 1    | 0.9         | 0.9               | 30             |
-| leakage               | 1    | 0.3         | 0.3               | 30             |
-| drv                   | 1    | 0.1         | 0.1               | 30             |
-| fault aliased_predecoder | 13 | 3.6        | 1.2               |                |
-| fault last_fail_address | 2  | 1.4         | 0.7               |                |
-| fault dummy_tied_high | 4    | 0.7         | 0.4               |                |
-| All runs              | 914  | 191.1       |                   |                |
+run 12.3 against 13.7 minutes on average in the run of 535f2df, a
+replica-margin sample 6.8 against 8.5 s), since fewer whole-core runs
+share the memory bandwidth.
 
 The first complete macro's CI took 42 to 46 minutes here and 82 and 89
 minutes on another 8-core machine, where both setup and hold searches
