@@ -25,7 +25,7 @@ RAMP_NS = 5.0
 
 # Transient step and ceiling: idle stretches take large steps
 STEP_NS = 0.05
-MAX_STEP_NS = 0.5
+MAX_STEP_NS = 2.0
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -166,7 +166,7 @@ def checkerboard_ic():
     return lines
 
 
-def header(title, banner, operations, ramp, mux=True):
+def header(title, banner, operations, ramp, mux=True, bypass=False):
     lines = [title,
              "* ---------------------------------------------------------------",
              f"* {banner}",
@@ -176,6 +176,9 @@ def header(title, banner, operations, ramp, mux=True):
              ".include spice/ninecell_core.spice"]
     if mux:
         lines.append(".include spice/test_mux.spice")
+    if bypass:
+        lines += ["", "* Devices whose terminals have not moved keep their last evaluation",
+                  ".option bypass=1"]
     lines += ["", "* Supplies"]
     if ramp:
         supply = f"pwl(0 0 {RAMP_START_NS}n 0 {RAMP_START_NS + RAMP_NS}n {{vdd}})"
@@ -193,19 +196,22 @@ def header(title, banner, operations, ramp, mux=True):
 
 
 # The transient takes steps of up to MAX_STEP_NS, too coarse for the 10%
-# crossing of Q, so a source on a node of its own puts a breakpoint every
-# step_ps through each measured read. At 20 ps the read_access bench took
-# 3.5 times as long as on its own steps, so it takes 50 ps.
+# crossing of Q and for the read path before it, so a source on a node of
+# its own puts a breakpoint every step_ps from the CLK edge at the pin to
+# just past the 6 ns limit of read access. At 20 ps the read_access bench
+# took 3.5 times as long as on its own steps. At 100 and 200 ps read access
+# at ff, 1.35 V, -40 C came out 0.7% and 0.9% late, so it takes 50 ps.
 GRID_PS = 50
-GRID_WINDOW_NS = 7.0
+GRID_START_NS = -0.1
+GRID_STOP_NS = 6.1
 
 
 def grid_lines(cycles, step_ps=GRID_PS):
     corners = []
-    count = int(round(GRID_WINDOW_NS * 1000 / step_ps))
+    count = int(round((GRID_STOP_NS - GRID_START_NS) * 1000 / step_ps))
     for cycle in cycles:
-        rise = rise_ns(cycle)
-        corners += [f"{rise - 0.5 + index * step_ps / 1000:.3f}n {index % 2}m" for index in range(count + 1)]
+        start = rise_ns(cycle) + GRID_START_NS
+        corners += [f"{start + index * step_ps / 1000:.3f}n {index % 2}m" for index in range(count + 1)]
     lines = ["", "* Time grid through the measured reads"]
     lines += wrap("Vgrid grid 0 pwl(0 0", corners)
     lines[-1] += ")"
@@ -216,8 +222,8 @@ def stop_ns(operations, after=PERIOD_NS):
     return rise_ns(len(operations) - 1) + after
 
 
-def tran_line(stop):
-    return f"tran {STEP_NS}n {stop:.3f}n 0 {MAX_STEP_NS}n uic"
+def tran_line(stop, max_step=MAX_STEP_NS):
+    return f"tran {STEP_NS}n {stop:.3f}n 0 {max_step}n uic"
 
 
 def read_checks(operations):
@@ -271,11 +277,11 @@ def march_operations():
     return operations
 
 
-def counting_deck(name, title, banner, operations, figure):
-    lines = header(title, banner, operations, ramp=True)
+def counting_deck(name, title, banner, operations, figure, bypass=True, max_step=MAX_STEP_NS):
+    lines = header(title, banner, operations, ramp=True, bypass=bypass)
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
               "save v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-              tran_line(stop_ns(operations)), ""]
+              tran_line(stop_ns(operations), max_step), ""]
     lines += read_checks(operations)
     lines += ["", f"echo \"bits_read = $&bits_read\""]
     lines += [figure]
@@ -290,12 +296,14 @@ def function_deck():
         function_operations(), "echo \"bits_correct = $&bits_correct\"")
 
 
+# The March C- deck keeps the settings of its recorded run
 def march_deck():
     return counting_deck(
         "march_cm", "ninecell march_cm: transistor-level March C- at one corner",
         "march_cm.sp: March C- on the transistor-level core",
         march_operations(),
-        "let failures = bits_read - bits_correct\necho \"failures = $&failures\"")
+        "let failures = bits_read - bits_correct\necho \"failures = $&failures\"",
+        bypass=False, max_step=0.5)
 
 
 def void_unless(flag, reason):
@@ -336,7 +344,7 @@ READ_ACCESS_CYCLES = (3, 5)
 def read_access_deck():
     operations = read_access_operations()
     lines = header("read_access", "read_access.sp: clock to data, last two of six operations",
-                   operations, ramp=False)
+                   operations, ramp=False, bypass=True)
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
     lines += grid_lines(READ_ACCESS_CYCLES)
@@ -382,13 +390,14 @@ def write_time_deck():
     start_bit = (checkerboard(WRITE_ROW) >> WRITE_COLUMN) & 1
     wl = f"v(xcore.wl{WRITE_ROW})"
     q, qb = cell_node(WRITE_ROW, WRITE_COLUMN, "q"), cell_node(WRITE_ROW, WRITE_COLUMN, "qb")
+    # No bypass and the 0.5 ns cap: either change moved a flip by 1 to 5%
     lines = header("write_time", "write_time.sp: WL rise to flip, far row and column",
                    operations, ramp=False, mux=False)
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
               f"save {wl} v({q}) v({qb})",
-              tran_line(stop_ns(operations, after=4)), ""]
+              tran_line(stop_ns(operations, after=4), max_step=0.5), ""]
     lines += [split_line(WRITE_ROW, WRITE_COLUMN, "split"), "", "* Start state"]
     lines += state_check("split", "2n", start_bit, "start_ok")
     lines += ["echo \"start_ok = $&start_ok\""]
@@ -427,7 +436,7 @@ POWER_SKIP_CYCLES = 2
 def power_deck():
     operations = power_operations()
     lines = header("power", "power.sp: supply power, reads and writes alternating",
-                   operations, ramp=False)
+                   operations, ramp=False, bypass=True)
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
     start = rise_ns(POWER_SKIP_CYCLES) - SETUP_NS
