@@ -4,6 +4,10 @@ decoder testbench: clock to RWL and WL, and row selection
 * ---------------------------------------------------------------
 .csparam vdd_c = {vdd}
 
+* Direct Newton fails here at every corner, so the operating point starts
+* with gmin stepping
+.option noopiter
+
 * ---------------------------------------------------------------
 * Supply and pins
 * ---------------------------------------------------------------
@@ -30,6 +34,14 @@ Ra3 a3_s a3 50
 * Replica sense stand-in: DONE 3 ns after each read edge, low 2 ns later
 Vdone done_s 0 PWL(0 0 8n 0 8.1n {vdd} 10n {vdd} 10.1n 0 48n 0 48.1n {vdd} 50n {vdd} 50.1n 0)
 Rdone done_s done 50
+
+* A source on a node of its own puts a breakpoint every 200 ps from each
+* CLK rise to 3 ns after it, through every measured edge. Two more fall in
+* the storage check before the first edge.
+Vgrid grid 0 PWL(0 0 4n 0 4.5n 1m 5n 0m 5.2n 1m 5.4n 0m 5.6n 1m 5.8n 0m 6n 1m
++ 6.2n 0m 6.4n 1m 6.6n 0m 6.8n 1m 7n 0m 7.2n 1m 7.4n 0m 7.6n 1m 7.8n 0m 8n 1m
++ 25n 0 r=5n)
+Rgrid grid 0 1meg
 
 * ---------------------------------------------------------------
 * Periphery under test
@@ -139,8 +151,8 @@ save clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + xlatch_cen.x xlatch_wen.x xlatch_a0.x xlatch_a1.x xlatch_a2.x xlatch_a3.x
 + cenl wenl al0 al1 al2 al3
 
-* Steps of up to 50 ps between edges: the edges below are interpolated
-tran 25p 80n 0 50p
+* Steps of up to 0.5 ns between the grid windows
+tran 25p 80n 0 500p
 
 let half = vdd_c / 2
 let low = 0.1 * vdd_c

@@ -28,6 +28,13 @@ READ_ROW = 15
 DUMMY_GROUP = 8
 RULE = "* " + "-" * 63
 
+# Control nodes at the start of the read, CLK low and WENL high (1 for VDD)
+CONTROL_START = {"ckb": 1, "ck": 0, "sleep_b": 1, "sleep": 0, "vddh": 1, "wenlb": 0,
+                 "rdoneb": 1, "rdone": 0, "rd_en": 1, "rd_b": 1, "rt1": 1, "rt2": 0,
+                 "rt3": 1, "rt4": 0, "rtail_b": 1, "sae_b": 1, "timer": 0, "wtdoneb": 1,
+                 "wtdone": 0, "wr_en": 0, "wr_b": 1, "wt1": 1, "wt2": 0, "wtail_b": 1,
+                 "tm1": 0, "tm2": 1, "len_b": 1}
+
 CONTROL = """\
 .control
 save clk rwl15 so done sae q ql1 xoutput.lat
@@ -108,6 +115,11 @@ def section(title):
 
 def level(bit):
     return "{vdd}" if bit else "{0}"
+
+
+def wrapped(keyword, items, per_line=4):
+    rows = [items[start:start + per_line] for start in range(0, len(items), per_line)]
+    return [f"{keyword if index == 0 else '+'} " + " ".join(row) for index, row in enumerate(rows)]
 
 
 def wire(net):
@@ -193,6 +205,20 @@ def deck():
     lines += ["", "* Every Q starts opposite to the value that the read must give",
               ".ic v(q)={vdd} v(xoutput.lat)=0"]
     lines += [f".ic v(ql{column})=0 v(xoutput_load{column}.lat)={{vdd}}" for column in range(1, 16)]
+    lines.append("")
+
+    lines += section("Operating point guesses")
+    lines += ["* Without them direct Newton fails after 100 iterations, and gmin stepping",
+              "* then takes about half of the run. With them Newton converges in 30 to 60",
+              "* iterations on the same operating point. Smaller and larger sets of",
+              "* guesses left it failing at -40 C or at 125 C."]
+    lines += wrapped(".nodeset", [f"v(xcontrol.{node})={level(bit)}" for node, bit in CONTROL_START.items()])
+    stacks = [f"v(xreplica{row}.top_n)=0" for row in range(ARRAY.ROWS)]
+    stacks += [f"v(xdummy{group}.x{index}.top_n)=0"
+               for group in range(ARRAY.DUMMY_STACKS // DUMMY_GROUP) for index in range(DUMMY_GROUP)]
+    lines += wrapped(".nodeset", stacks)
+    drivers = [f"v(xdecoder.xrow{row}.{node})=0" for row in range(ARRAY.ROWS) for node in ("wg_1", "rg_1")]
+    lines += wrapped(".nodeset", drivers)
     lines += ["", CONTROL]
     return "\n".join(lines)
 
