@@ -14,9 +14,14 @@ from measure.ngspice import SimulationError, environment, run_deck  # noqa: E402
 RULE = "* " + "-" * 63
 
 STEPS = 8
+STEP_PS = 25
 MAX_STEP_PS = 50
 EDGE_NS = 6
+STOP_NS = 14
 PRESET_NS = 0.5
+PRESET_STOP_NS = 3
+RAMP_NS = 0.1
+LEAD_NS = 0.3
 
 # One search: (figure, read, pin, from, to, hold). Pins: 1 address, 2 data,
 # 3 WEN, 4 CEN. An address of 1 is word 10 (1010) and 0 is word 5 (0101).
@@ -35,6 +40,9 @@ SEARCHES = {
             ("hold_cen_ns", 0, 4, 0, 1, 1)],
 }
 
+# Pin levels of the saved operating point, a write of 0 to word 10
+SAVED_LEVELS = {1: 1, 2: 0, 3: 0, 4: 0}
+
 # Row figures, each the worst of its searches
 WORST = {
     "address": {"setup_address_ns": ["write_setup_address_ns", "read_setup_address_ns"],
@@ -49,6 +57,8 @@ ROWS = (5, 10)
 COLUMN_ROWS = [row for row in range(16) if row not in ROWS]
 LATCHES = ["cen", "wen", "a0", "a1", "a2", "a3", "d0"]
 LATCH_OUTPUTS = ["cenl", "wenl", "al0", "al1", "al2", "al3", "dl0"]
+
+LINES = ["clk"] + [f"wl{row}" for row in range(16)] + [f"rwl{row}" for row in range(16)]
 
 CIRCUIT = [f".include {ROOT}/spice/test_mux.spice",
            f".include {ROOT}/benches/row_loads.spice",
@@ -103,51 +113,139 @@ def check_start(env):
 
 
 # ---------------------------------------------------------------
-# Search
+# Preset of each search's start levels
 # ---------------------------------------------------------------
-def vector(name, values):
-    return f"compose {name} values " + " ".join(str(value) for value in values)
+def levels(search, end):
+    """Level of each pin group at the start or the end of a search. Pins
+    that do not move hold the write of 0 to word 10, or the read of it."""
+    _, reading, pin, start_level, end_level, _ = search
+    values = dict(SAVED_LEVELS)
+    values[3] = reading
+    values[pin] = end_level if end else start_level
+    return values
 
 
-def search_deck(group):
-    searches = SEARCHES[group]
+def pin_volts(values):
+    """Volts of every pin source for a set of levels. Word 10 is 1010 and
+    word 5 is 0101, so every address pin moves with the word."""
+    word = values[1]
+    return {"va0": 1 - word, "va1": word, "va2": 1 - word, "va3": word,
+            "vd0": values[2], "vwen": values[3], "vcen": values[4]}
+
+
+def level(bit):
+    return "$&vdd_c" if bit else "0"
+
+
+def held(source, bit):
+    return f"alter @{source}[pwl] = [ 0 {level(bit)} 30e-9 {level(bit)} ]"
+
+
+def name_of(search):
+    return search[0].removesuffix("_ns")
+
+
+def preset_deck(group):
     pairs = storage_pairs()
     side_a = [q for q, _, _ in pairs] + LATCH_OUTPUTS
     side_b = [qb for _, qb, _ in pairs] + [f"xlatch_{latch}.x" for latch in LATCHES]
-    saved = ["clk"] + [f"wl{row}" for row in range(16)] + [f"rwl{row}" for row in range(16)]
-    saved += side_a + side_b
-
     lines = [RULE, "* Operating point saved by the start run", RULE,
              ".include start.ic", "",
              ".control",
-             "save " + " ".join(saved),
+             "save " + " ".join(LINES + side_a + side_b),
              "set side_a = ( " + " ".join(side_a) + " )",
              "set side_b = ( " + " ".join(side_b) + " )",
+             "let low = 0.1 * vdd_c",
+             f"let pairs = {len(side_a)}",
+             "let storage_pairs = 0",
+             "let pair = 0",
+             "let apart = 0",
+             "let line_peak = 0"]
+    base = pin_volts(SAVED_LEVELS)
+    for search in SEARCHES[group]:
+        volts = pin_volts(levels(search, False))
+        lines += ["", f"* {name_of(search)}"]
+        for source, bit in volts.items():
+            lines.append(f"alter @{source}[pwl] = [ 0 {level(base[source])} {PRESET_NS}n {level(base[source])} "
+                         f"{PRESET_NS + RAMP_NS}n {level(bit)} 30e-9 {level(bit)} ]")
+        lines.append(f"tran {STEP_PS}p {PRESET_STOP_NS}n 0 {MAX_STEP_PS}p uic")
+        lines += PRESET_CHECK.format(name=name_of(search)).splitlines()
+        lines += [f"wrnodev preset_{name_of(search)}.ic", "setplot const", "destroy all"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+# Storage pairs after the preset and before any pin moves, and no WL or
+# RWL above 10% of VDD
+PRESET_CHECK = r"""
+let settled = (time ge 2n) * (time le 2.5n)
+let storage_pairs = 0
+let pair = 1
+while pair <= pairs
+  let apart = vecmin(abs(v($side_a[$&pair]) - v($side_b[$&pair])) + 10 * (1 - settled))
+  if apart ge 0.8 * vdd_c
+    let storage_pairs = storage_pairs + 1
+  end
+  let pair = pair + 1
+end
+echo "{name}_preset_pairs = $&storage_pairs"
+if storage_pairs < pairs
+  echo "Error: a storage pair was missing or less than 80% of VDD apart before the pins moved"
+  quit 1
+end
+let line_peak = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line_peak = line_peak + (vecmax(v(wl$row)) ge low) + (vecmax(v(rwl$row)) ge low)
+end
+if line_peak > 0
+  echo "Error: a WL or RWL rose in the preset"
+  quit 1
+end
+"""
+
+
+# ---------------------------------------------------------------
+# Search
+# ---------------------------------------------------------------
+def search_deck(search):
+    _, reading, pin, _, _, hold = search
+    start = pin_volts(levels(search, False))
+    end = pin_volts(levels(search, True))
+    moving = [source for source in start if start[source] != end[source]]
+    lines = [RULE, "* Start state of this search, saved by the preset run", RULE,
+             f".include preset_{name_of(search)}.ic", "",
+             ".control",
+             "save " + " ".join(LINES + ["q5_0", "q10_0"]),
              "",
              "let low = 0.1 * vdd_c",
              "let half = 0.5 * vdd_c",
              "let high = 0.9 * vdd_c",
              f"let edge = {EDGE_NS}e-9",
-             f"let preset = {PRESET_NS}e-9",
+             f"let lead = {LEAD_NS}e-9",
+             f"let stop = {STOP_NS}e-9",
              f"let steps = {STEPS}",
              "let pushout = 50e-12",
-             f"let searches = {len(searches)}",
-             f"let pairs = {len(side_a)}",
-             vector("read_of", [search[1] for search in searches]),
-             vector("pin_of", [search[2] for search in searches]),
-             vector("from_of", [search[3] for search in searches]),
-             vector("to_of", [search[4] for search in searches]),
-             vector("hold_of", [search[5] for search in searches])]
-    lines += SEARCH_LOOP.format(max_step=MAX_STEP_PS).splitlines()
-    for index, search in enumerate(searches):
-        lines += [f"let {search[0]} = result_of[{index}]", f"echo \"{search[0]} = $&{search[0]}\""]
-    lines += ["end", ".endc", ".end"]
+             f"let reading = {reading}",
+             f"let good = {-2.5 + 5 * hold}e-9",
+             f"let bad = {1.5 - 3 * hold}e-9",
+             ""]
+    lines += ["* Pins that do not move keep their start level past the end of the run"]
+    lines += [held(source, start[source]) for source in start if source not in moving]
+    moves = [f"  alter @{source}[pwl] = [ 0 {level(start[source])} $&t_pin {level(start[source])} "
+             f"$&t_ramp {level(end[source])} 30e-9 {level(end[source])} ]" for source in moving]
+    lines += SEARCH_LOOP.format(max_step=MAX_STEP_PS, step=STEP_PS, ramp=RAMP_NS,
+                                moves="\n".join(moves)).splitlines()
+    lines += [f"let result = {2 * hold - 1}e9 * good",
+              f"echo \"{search[0]} = $&result\"",
+              ".endc", ".end"]
     return lines
 
 
-# The moving pin goes from its from value to its to value at the trial
-# time. Every pin first leaves the saved state for its search's start
-# values at the preset time, while CLK is low and the latches are open.
+# Every trial of a search starts from the search's saved state at one
+# time, shortly before the search's earliest edge, since nothing moves
+# before it. A start just before each trial's own edge cost 10% less but
+# moved the CEN setup row at ss by one search step. Times inside a run
+# count from the start, and the printed ones are absolute.
 # A correct write leaves the column-0 cell of word 10 at 0 and that of
 # word 5 at 1, and a correct read leaves both alone. In both, only the
 # selected WL or RWL rises above 10% of VDD, since a half-changed address
@@ -157,38 +255,15 @@ SEARCH_LOOP = r"""
 * Every variable is made in the const plot before the first run, since
 * one first made after a tran belongs to that run's plot and is destroyed
 * with it
-let result_of = vector(searches)
-let decided_of = vector(searches)
-let search = 0
-let reading = 0
-let pin = 0
-let good = 0
-let bad = 0
-let decided = 0
-let word_from = 0
-let d_from = 0
-let wen_from = 0
-let cen_from = 0
-let word_to = 0
-let d_to = 0
-let wen_to = 0
-let cen_to = 0
-let t_start = 0
 let run = 0
 let trial = 0
 let t_move = 0
-let t_a = 0
-let t_d = 0
-let t_wen = 0
-let t_cen = 0
-let odd_from = 0
-let odd_to = 0
-let even_from = 0
-let even_to = 0
-let t_move2 = 0
-let storage_pairs = 0
-let pair = 0
-let apart = 0
+let t_zero = 0
+let t_clk = 0
+let t_pin = 0
+let t_ramp = 0
+let t_stop = 0
+let decided = 1
 let wl_other = 0
 let rwl_other = 0
 let peak = 0
@@ -198,152 +273,95 @@ let t_reference = 0
 let q_word5 = 0
 let q_word10 = 0
 let correct = 0
-let search = 0
-while search < searches
-  let reading = read_of[search]
-  let pin = pin_of[search]
-  let good = -2.5e-9 + 5e-9 * hold_of[search]
-  let bad = 1.5e-9 - 3e-9 * hold_of[search]
-  let decided = 1
 
-  * Pins that do not move keep their start value past the end of the run
-  let word_from = 1 + (pin eq 1) * (from_of[search] - 1)
-  let d_from = (pin eq 2) * from_of[search]
-  let wen_from = reading + (pin eq 3) * (from_of[search] - reading)
-  let cen_from = (pin eq 4) * from_of[search]
-  let word_to = word_from + (pin eq 1) * (to_of[search] - word_from)
-  let d_to = d_from + (pin eq 2) * (to_of[search] - d_from)
-  let wen_to = wen_from + (pin eq 3) * (to_of[search] - wen_from)
-  let cen_to = cen_from + (pin eq 4) * (to_of[search] - cen_from)
-  let t_start = preset + 100e-12
+* Every run starts at one time, a lead before the search's earliest edge
+let t_zero = edge + bad + (good lt bad) * (good - bad)
+let t_zero = t_zero - lead - (t_zero gt edge) * (t_zero - edge)
+let t_clk = edge - t_zero
+let t_stop = stop - t_zero
+alter @vclk[pulse] = [ 0 $&vdd_c $&t_clk 100p 100p 9.9n 20n ]
 
-  * Run 0 is the correct end, run 1 the failing end, then bisection
-  let run = 0
-  while run < steps + 2
-    let trial = (run eq 0) * good + (run eq 1) * bad + (run gt 1) * (good + bad) / 2
-    let t_move = edge + trial
-    let t_a = 30e-9 - (pin eq 1) * (30e-9 - t_move)
-    let t_d = 30e-9 - (pin eq 2) * (30e-9 - t_move)
-    let t_wen = 30e-9 - (pin eq 3) * (30e-9 - t_move)
-    let t_cen = 30e-9 - (pin eq 4) * (30e-9 - t_move)
+* Run 0 is the correct end, run 1 the failing end, then bisection
+while run < steps + 2
+  let trial = (run eq 0) * good + (run eq 1) * bad + (run gt 1) * (good + bad) / 2
+  let t_move = edge + trial
+  let t_pin = t_move - t_zero
+  let t_ramp = t_pin + {ramp}e-9
+{moves}
+  tran {step}p $&t_stop 0 {max_step}p uic
+  let t_abs = time + t_zero
 
-    * Word 5 is 0101 and word 10 is 1010, so every address pin moves
-    let odd_from = vdd_c * (1 - word_from)
-    let odd_to = vdd_c * (1 - word_to)
-    let even_from = vdd_c * word_from
-    let even_to = vdd_c * word_to
-    let t_move2 = t_a + 100e-12
-    alter @va0[pwl] = [ 0 0 $&preset 0 $&t_start $&odd_from $&t_a $&odd_from $&t_move2 $&odd_to ]
-    alter @va1[pwl] = [ 0 $&vdd_c $&preset $&vdd_c $&t_start $&even_from $&t_a $&even_from $&t_move2 $&even_to ]
-    alter @va2[pwl] = [ 0 0 $&preset 0 $&t_start $&odd_from $&t_a $&odd_from $&t_move2 $&odd_to ]
-    alter @va3[pwl] = [ 0 $&vdd_c $&preset $&vdd_c $&t_start $&even_from $&t_a $&even_from $&t_move2 $&even_to ]
-    let odd_from = vdd_c * d_from
-    let odd_to = vdd_c * d_to
-    let t_move2 = t_d + 100e-12
-    alter @vd0[pwl] = [ 0 0 $&preset 0 $&t_start $&odd_from $&t_d $&odd_from $&t_move2 $&odd_to ]
-    let odd_from = vdd_c * wen_from
-    let odd_to = vdd_c * wen_to
-    let t_move2 = t_wen + 100e-12
-    alter @vwen[pwl] = [ 0 0 $&preset 0 $&t_start $&odd_from $&t_wen $&odd_from $&t_move2 $&odd_to ]
-    let odd_from = vdd_c * cen_from
-    let odd_to = vdd_c * cen_to
-    let t_move2 = t_cen + 100e-12
-    alter @vcen[pwl] = [ 0 0 $&preset 0 $&t_start $&odd_from $&t_cen $&odd_from $&t_move2 $&odd_to ]
-    tran 25p 14n 0 {max_step}p uic
-
-    * Storage pairs after the preset and before any pin moves
-    let settled = (time ge 2n) * (time le 2.5n)
-    let storage_pairs = 0
-    let pair = 1
-    while pair <= pairs
-      let apart = 0
-      let apart = vecmin(abs(v($side_a[$&pair]) - v($side_b[$&pair])) + 10 * (1 - settled))
-      if apart ge 0.8 * vdd_c
-        let storage_pairs = storage_pairs + 1
-      end
-      let pair = pair + 1
+  * Wordlines other than the selected one
+  let wl_other = 0
+  let rwl_other = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let peak = vecmax(v(wl$row))
+    if (peak > wl_other) and (reading = 1 or $row <> 10)
+      let wl_other = peak
     end
-    if storage_pairs < pairs
-      echo "storage_pairs = $&storage_pairs"
-      echo "Error: a storage pair was missing or less than 80% of VDD apart before the pins moved"
-      quit 1
+    let peak = vecmax(v(rwl$row))
+    if (peak > rwl_other) and (reading = 0 or $row <> 10)
+      let rwl_other = peak
     end
-
-    * Wordlines other than the selected one
-    let wl_other = 0
-    let rwl_other = 0
-    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let peak = vecmax(v(wl$row))
-      if (peak > wl_other) and (reading = 1 or $row <> 10)
-        let wl_other = peak
-      end
-      let peak = vecmax(v(rwl$row))
-      if (peak > rwl_other) and (reading = 0 or $row <> 10)
-        let rwl_other = peak
-      end
-    end
-
-    * Selected line at 50%, or 1 s if it never gets there. The crossing is
-    * interpolated between the time points on either side of it.
-    if reading = 1
-      let selected = v(rwl10)
-    else
-      let selected = v(wl10)
-    end
-    let selected_peak = vecmax(selected)
-    let t_after = vecmin(time + (selected lt half))
-    let t_selected = t_after
-    if t_after < 1
-      let t_before = vecmax(time * (time lt t_after))
-      let v_after = vecmax(selected * (time eq t_after)) + vecmin(selected * (time eq t_after))
-      let v_before = vecmax(selected * (time eq t_before)) + vecmin(selected * (time eq t_before))
-      let t_selected = t_before + (t_after - t_before) * (half - v_before) / (v_after - v_before)
-    end
-    if run = 0
-      let t_reference = t_selected
-    end
-
-    let q_word5 = v(q5_0)[length(time) - 1]
-    let q_word10 = v(q10_0)[length(time) - 1]
-    let correct = (q_word5 gt high) * (wl_other lt low) * (rwl_other lt low)
-    let correct = correct * (selected_peak gt high) * (t_selected le t_reference + pushout)
-    if reading = 1
-      let correct = correct * (q_word10 gt high)
-    else
-      let correct = correct * (q_word10 lt low)
-    end
-    echo "search $&search run $&run pin at $&trial s: word 10 bit 0 $&q_word10 V, word 5 bit 0 $&q_word5 V, selected line at 50% $&t_selected s, other WL $&wl_other V, other RWL $&rwl_other V, correct $&correct"
-    setplot const
-    destroy all
-
-    if run = 0 and correct = 0
-      let decided = 0
-      let run = steps + 2
-    end
-    if run = 1 and correct = 1
-      let decided = 0
-      let run = steps + 2
-    end
-    if run > 1 and run < steps + 2
-      if correct = 1
-        let good = trial
-      else
-        let bad = trial
-      end
-    end
-    let run = run + 1
   end
 
-  * Setup is counted before the edge and hold after it
-  let result_of[search] = 1e9 * good * (2 * hold_of[search] - 1)
-  let decided_of[search] = decided
-  let search = search + 1
+  * Selected line at 50%, or 1 s if it never gets there. The crossing is
+  * interpolated between the time points on either side of it.
+  if reading = 1
+    let selected = v(rwl10)
+  else
+    let selected = v(wl10)
+  end
+  let selected_peak = vecmax(selected)
+  let t_after = vecmin(t_abs + (selected lt half))
+  let t_selected = t_after
+  if t_after < 1
+    let t_before = vecmax(t_abs * (t_abs lt t_after))
+    let v_after = vecmax(selected * (t_abs eq t_after)) + vecmin(selected * (t_abs eq t_after))
+    let v_before = vecmax(selected * (t_abs eq t_before)) + vecmin(selected * (t_abs eq t_before))
+    let t_selected = t_before + (t_after - t_before) * (half - v_before) / (v_after - v_before)
+  end
+  if run = 0
+    let t_reference = t_selected
+  end
+
+  let q_word5 = v(q5_0)[length(time) - 1]
+  let q_word10 = v(q10_0)[length(time) - 1]
+  let correct = (q_word5 gt high) * (wl_other lt low) * (rwl_other lt low)
+  let correct = correct * (selected_peak gt high) * (t_selected le t_reference + pushout)
+  if reading = 1
+    let correct = correct * (q_word10 gt high)
+  else
+    let correct = correct * (q_word10 lt low)
+  end
+  echo "run $&run pin at $&trial s: word 10 bit 0 $&q_word10 V, word 5 bit 0 $&q_word5 V, selected line at 50% $&t_selected s, other WL $&wl_other V, other RWL $&rwl_other V, correct $&correct"
+  setplot const
+  destroy all
+
+  if run = 0 and correct = 0
+    let decided = 0
+    let run = steps + 2
+  end
+  if run = 1 and correct = 1
+    let decided = 0
+    let run = steps + 2
+  end
+  if run > 1 and run < steps + 2
+    if correct = 1
+      let good = trial
+    else
+      let bad = trial
+    end
+  end
+  let run = run + 1
 end
 
-if vecmin(decided_of) = 0
-  echo "Error: a search found no correct and failing end"
+if decided = 0
+  echo "Error: the search found no correct and failing end"
   quit 1
-else
+end
+
+* Setup is counted before the edge and hold after it
 """
 
 
@@ -356,14 +374,21 @@ def main():
     group = sys.argv[1]
     env = environment()
 
-    # One operating point a run; every trial starts from it with uic
+    # One operating point a run, the start of every preset
     run_deck(env, "start", ["Operating point of the setup and hold searches"] + CIRCUIT + start_deck(), [])
     print(f"start_cells = {check_start(env)}")
 
-    names = [search[0] for search in SEARCHES[group]]
-    values = run_deck(env, f"search_{group}", [f"Setup and hold of the {group} pins"] + CIRCUIT + search_deck(group),
-                      names)
+    # Each search's start levels once, then its trials from that state
+    searches = SEARCHES[group]
+    run_deck(env, f"preset_{group}", [f"Start levels of the {group} searches"] + CIRCUIT + preset_deck(group),
+             [f"{name_of(search)}_preset_pairs" for search in searches])
+    values = {}
+    for search in searches:
+        values.update(run_deck(env, f"search_{name_of(search)}",
+                               [f"Setup and hold search: {name_of(search)}"] + CIRCUIT + search_deck(search),
+                               [search[0]]))
 
+    names = [search[0] for search in searches]
     for name in names:
         print(f"{name} = {values[name]:.4f}")
     for row, parts in WORST[group].items():

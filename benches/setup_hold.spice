@@ -3,11 +3,17 @@
 * ---------------------------------------------------------------
 .csparam vdd_c = {vdd}
 
+* Devices whose terminals have not moved keep their last evaluation. The
+* searches read no small current, and every figure at ss and sf stayed
+* within one search step of the runs without it.
+.option bypass=1
+
 * ---------------------------------------------------------------
 * Supply and pins
 * ---------------------------------------------------------------
 Vvdd vdd 0 {vdd}
 
+* CLK rises at 6 ns. A search whose runs start later moves the edge back.
 Vclk clk_s 0 PULSE(0 {vdd} 6n 100p 100p 9.9n 20n)
 Rclk clk_s clk 50
 
