@@ -84,6 +84,26 @@ Cload_q15 q15 0 10f
 .csparam vdd_c = {vdd}
 
 .control
+* Supplies and the storage pairs checked below
+save i(vvdd) i(vvdda)
+let row = 0
+while row < 16
+  let column = 0
+  while column < 16
+    set r = "$&row"
+    set c = "$&column"
+    save v(xcore.xarray.xcell_{$r}_{$c}.q) v(xcore.xarray.xcell_{$r}_{$c}.qb)
+    let column = column + 1
+  end
+  let row = row + 1
+end
+let bit = 0
+while bit < 16
+  set b = "$&bit"
+  save v(q{$b}) v(xcore.xoutput_{$b}.lat)
+  let bit = bit + 1
+end
+
 tran 0.05n 40n 0 0.5n uic
 
 * Storage pairs apart at the start and at the end
