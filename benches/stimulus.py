@@ -54,10 +54,6 @@ def read(address, expected):
     return Operation("read", address, expected)
 
 
-def idle():
-    return Operation("idle", 0)
-
-
 def rise_ns(cycle):
     """Rising clock edge of a 0-based cycle."""
     return FIRST_RISE_NS + cycle * PERIOD_NS
@@ -66,7 +62,7 @@ def rise_ns(cycle):
 def pin_levels(operation, previous):
     """Logic level of each input pin during an operation."""
     levels = {}
-    levels["CEN"] = 1 if operation.kind == "idle" else 0
+    levels["CEN"] = 0
     levels["WEN"] = 0 if operation.kind == "write" else 1
     for bit in range(ADDRESS_BITS):
         levels[f"A{bit}"] = (operation.address >> bit) & 1
@@ -382,7 +378,12 @@ WRITE_COLUMN = 15
 
 def write_time_operations():
     start = checkerboard(WRITE_ROW)
-    return [write(WRITE_ROW, invert(start)), write(WRITE_ROW, start), idle()]
+    return [write(WRITE_ROW, invert(start)), write(WRITE_ROW, start)]
+
+
+# The run ends 12 ns after the second write's edge, past the hold check 2 ns
+# after WL falls (about 8 ns after the edge at ss, 1.35 V, -40 C)
+WRITE_STOP_NS = 12
 
 
 def write_time_deck():
@@ -397,7 +398,7 @@ def write_time_deck():
     lines += checkerboard_ic()
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
               f"save {wl} v({q}) v({qb})",
-              tran_line(stop_ns(operations, after=4), max_step=0.5), ""]
+              tran_line(stop_ns(operations, after=WRITE_STOP_NS), max_step=0.5), ""]
     lines += [split_line(WRITE_ROW, WRITE_COLUMN, "split"), "", "* Start state"]
     lines += state_check("split", "2n", start_bit, "start_ok")
     lines += ["echo \"start_ok = $&start_ok\""]
