@@ -15,7 +15,12 @@ ADDRESS_BITS = 4
 
 PERIOD_NS = 20.0
 FIRST_RISE_NS = 20.0
-SETUP_NS = 8.0
+
+# Inputs move with CLK's falling edge, so that both events share the
+# solver's short steps after them. The write_time and March C- decks keep
+# the former 8 ns.
+SETUP_NS = 10.0
+FORMER_SETUP_NS = 8.0
 EDGE_NS = 0.1
 SOURCE_OHM = 50
 LOAD_FF = 10
@@ -89,13 +94,13 @@ def pwl(changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def source_lines(operations):
+def source_lines(operations, setup=SETUP_NS):
     """Clock and input sources, each through its 50 ohm resistor."""
     changes = {}
     previous = 0
     for cycle, operation in enumerate(operations):
         levels, previous = pin_levels(operation, previous)
-        when = rise_ns(cycle) - SETUP_NS
+        when = rise_ns(cycle) - setup
         for pin, level in levels.items():
             changes.setdefault(pin, []).append((when, level))
 
@@ -162,7 +167,7 @@ def checkerboard_ic():
     return lines
 
 
-def header(title, banner, operations, ramp, mux=True, bypass=False):
+def header(title, banner, operations, ramp, mux=True, bypass=False, setup=SETUP_NS):
     lines = [title,
              "* ---------------------------------------------------------------",
              f"* {banner}",
@@ -182,7 +187,7 @@ def header(title, banner, operations, ramp, mux=True, bypass=False):
         supply = "{vdd}"
     lines += [f"Vvdd  vdd  0 {supply}", f"Vvdda vdda 0 {supply}", "",
               "* Clock and inputs through 50 ohm"]
-    lines += source_lines(operations)
+    lines += source_lines(operations, setup)
     if mux:
         lines += ["", "* Test mux, core and output loads"]
     else:
@@ -273,8 +278,9 @@ def march_operations():
     return operations
 
 
-def counting_deck(name, title, banner, operations, figure, bypass=True, max_step=MAX_STEP_NS):
-    lines = header(title, banner, operations, ramp=True, bypass=bypass)
+def counting_deck(name, title, banner, operations, figure, bypass=True, max_step=MAX_STEP_NS,
+                  setup=SETUP_NS):
+    lines = header(title, banner, operations, ramp=True, bypass=bypass, setup=setup)
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
               "save v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               tran_line(stop_ns(operations), max_step), ""]
@@ -299,7 +305,7 @@ def march_deck():
         "march_cm.sp: March C- on the transistor-level core",
         march_operations(),
         "let failures = bits_read - bits_correct\necho \"failures = $&failures\"",
-        bypass=False, max_step=0.5)
+        bypass=False, max_step=0.5, setup=FORMER_SETUP_NS)
 
 
 def void_unless(flag, reason):
@@ -328,18 +334,18 @@ READ_DATA = 0x5555
 
 
 def read_access_operations():
-    return [write(READ_WORD, READ_DATA), read(READ_WORD, READ_DATA),
+    return [read(READ_WORD, READ_DATA),
             write(READ_WORD, invert(READ_DATA)), read(READ_WORD, invert(READ_DATA)),
             write(READ_WORD, READ_DATA), read(READ_WORD, READ_DATA)]
 
 
-# The last two reads, measured by measure.access (--reads 4 6)
-READ_ACCESS_CYCLES = (3, 5)
+# The last two reads, measured by measure.access (--reads 3 5)
+READ_ACCESS_CYCLES = (2, 4)
 
 
 def read_access_deck():
     operations = read_access_operations()
-    lines = header("read_access", "read_access.sp: clock to data, last two of six operations",
+    lines = header("read_access", "read_access.sp: clock to data, last two of five operations",
                    operations, ramp=False, bypass=True)
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
@@ -391,9 +397,10 @@ def write_time_deck():
     start_bit = (checkerboard(WRITE_ROW) >> WRITE_COLUMN) & 1
     wl = f"v(xcore.wl{WRITE_ROW})"
     q, qb = cell_node(WRITE_ROW, WRITE_COLUMN, "q"), cell_node(WRITE_ROW, WRITE_COLUMN, "qb")
-    # No bypass and the 0.5 ns cap: either change moved a flip by 1 to 5%
+    # Former settings and input timing: bypass, a 2 ns cap or inputs moving
+    # with CLK's fall each moved a flip by 1 to 14%
     lines = header("write_time", "write_time.sp: WL rise to flip, far row and column",
-                   operations, ramp=False, mux=False)
+                   operations, ramp=False, mux=False, setup=FORMER_SETUP_NS)
     lines += ["", "* Cells start in the checkerboard"]
     lines += checkerboard_ic()
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",

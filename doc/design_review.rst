@@ -73,7 +73,7 @@ The first review gave the findings in the table below.
      - major
      - Every bench starts from a VDD ramp or from explicit initial states
        that it checks (each storage pair apart by 80% of VDD).
-       read_access measures reads 4 and 6 of six operations. Leakage
+       read_access measures reads 3 and 5 of five operations. Leakage
        stores all 0 and all 1 and is taken from a transient.
      - read_access, write_time and leakage benches
    * - R6
