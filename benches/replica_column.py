@@ -42,7 +42,7 @@ save clk rwl15 so done sae q ql1 xoutput.lat
 + q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14 q15 qb15
 
 * Steps of up to 50 ps between edges: every edge below is interpolated
-tran 20p 8n 0 50p
+tran 20p 7.3n 0 50p
 let half  = vdd_c / 2
 let low   = 0.1 * vdd_c
 let high  = 0.9 * vdd_c
@@ -134,8 +134,8 @@ def deck():
 
     lines += section("Sources")
     lines += ["Vvdd   vdd     0 {vdd}", "",
-              f"* Read of row {READ_ROW}, CLK rising at 1 ns",
-              "Vclk   clk_s   0 PULSE(0 {vdd} 1n 100p 100p 9.9n 20n)",
+              f"* Read of row {READ_ROW}, CLK rising at 0.3 ns",
+              "Vclk   clk_s   0 PULSE(0 {vdd} 0.3n 100p 100p 9.9n 20n)",
               "Rclk   clk_s   clk   50",
               "Vcenl  cenl_s  0 0",
               "Rcenl  cenl_s  cenl  50",
