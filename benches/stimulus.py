@@ -16,9 +16,9 @@ ADDRESS_BITS = 4
 PERIOD_NS = 20.0
 FIRST_RISE_NS = 20.0
 
-# Inputs move with CLK's falling edge, so that both events share the
-# solver's short steps after them. The write_time and March C- decks keep
-# the former 8 ns.
+# Inputs move with CLK's falling edge, on the same two corners, so that
+# the solver restarts its short steps once a cycle there. The write_time
+# and March C- decks keep the former 8 ns and its own corners.
 SETUP_NS = 10.0
 FORMER_SETUP_NS = 8.0
 EDGE_NS = 0.1
@@ -31,6 +31,12 @@ RAMP_NS = 5.0
 # Transient step and ceiling: idle stretches take large steps
 STEP_NS = 0.05
 MAX_STEP_NS = 2.0
+
+# The function bench reads logic levels alone, so its steps are held to a
+# truncation-error tolerance of 10 against the default 7, for a tenth
+# fewer iterations. At 14, SAE's peak read up to 0.2 V above VDD on the
+# coarser steps. Every bench that reads a time keeps the default.
+FUNCTION_TRTOL = 10
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -101,6 +107,9 @@ def source_lines(operations, setup=SETUP_NS):
     for cycle, operation in enumerate(operations):
         levels, previous = pin_levels(operation, previous)
         when = rise_ns(cycle) - setup
+        if setup == PERIOD_NS / 2:
+            # On the corners of CLK's falling edge itself
+            when -= EDGE_NS / 2
         for pin, level in levels.items():
             changes.setdefault(pin, []).append((when, level))
 
@@ -279,8 +288,12 @@ def march_operations():
 
 
 def counting_deck(name, title, banner, operations, figure, bypass=True, max_step=MAX_STEP_NS,
-                  setup=SETUP_NS):
+                  setup=SETUP_NS, trtol=None):
     lines = header(title, banner, operations, ramp=True, bypass=bypass, setup=setup)
+    if trtol:
+        lines += ["", "* Looser truncation error than the default 7: the bench reads logic",
+                  "* levels alone, 1 ns before each next edge",
+                  f".option trtol={trtol}"]
     lines += ["", ".csparam vdd_c = {vdd}", "", ".control",
               "save v(xcore.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               tran_line(stop_ns(operations), max_step), ""]
@@ -295,7 +308,7 @@ def function_deck():
     return counting_deck(
         "function", "ninecell function: checkerboard and inverse from power-up",
         "function.sp: checkerboard, read-and-invert, read back",
-        function_operations(), "echo \"bits_correct = $&bits_correct\"")
+        function_operations(), "echo \"bits_correct = $&bits_correct\"", trtol=FUNCTION_TRTOL)
 
 
 # The March C- deck keeps the settings of its recorded run
