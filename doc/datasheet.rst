@@ -171,7 +171,7 @@ The clock runs at 50 MHz (20 ns cycle, 10 ns high). No other cycle time
 has been simulated.
 
 The whole-macro figures of the next table come from the CI run of commit
-535f2df on extracted cells. The function rows write a checkerboard and
+0a254b0 on extracted cells. The function rows write a checkerboard and
 its inverse through the test mux and the core and read them back, and a
 read counts only in a cycle in which SAE fired.
 
@@ -181,11 +181,11 @@ Figure                                               Limit      Worst    Where
 Checkerboard and inverse, bits correct               512 of 512 512      every corner
 Write, WL rise to storage-node flip                  3 ns       0.78 ns  ss, 1.35 V, -40 C
 Written cell holds its state 2 ns after WL falls     pass       pass     every corner, 1.35 V
-CLK at the core to the selected RWL at the replica   1.4 ns     1.335 ns ss, 1.35 V, -40 C
+CLK at the core to the selected RWL at the replica   1.4 ns     1.328 ns ss, 1.35 V, -40 C
 ==================================================== ========== ======== ====================
 
 The read access at 1.35 V, the supply at which it is specified, is given
-in ns in the next table for each corner (CI run of commit 535f2df,
+in ns in the next table for each corner (CI run of commit 0a254b0,
 extracted cells). The limit is 6 ns, and the stretch target of 4 ns is
 missed at ss, -40 C alone.
 
@@ -193,10 +193,10 @@ missed at ss, -40 C alone.
 Corner  -40 C   125 C
 ======= ======= =======
 tt      3.59    3.05
-ss      4.68    3.80
+ss      4.69    3.80
 ff      2.75    2.48
-sf      3.92    2.95
-fs      3.57    3.24
+sf      3.91    2.95
+fs      3.57    3.23
 ======= ======= =======
 
 Read access against supply at ss, -40 C is plotted below (supply sweep
@@ -210,7 +210,7 @@ and its clock leg, are given in the next table, in ns, at each corner's
 own supply and temperature (tt 1.8 V, 27 C, ss and sf 1.35 V, -40 C, ff
 and fs 1.95 V, 125 C) and at ff, 1.95 V, -40 C, the fast corner of the
 engine's flow. The ss and sf columns come from the CI run of commit
-535f2df and the others from `make setup-hold` on the benches of commit
+0a254b0 and the others from `make setup-hold` on the benches of commit
 ad92239, all on extracted cells. The limit is 0.5 ns, and a negative
 setup means that the input may change after the edge.
 
@@ -238,7 +238,7 @@ read and a write.
 ==========
 
 The cell and read-path margins are given in the next table, from the CI
-run of commit 535f2df on extracted cells. Read SNM and write margin are
+run of commit 0a254b0 on extracted cells. Read SNM and write margin are
 the mean minus 3 sigma of 40 fixed-seed mismatch samples at each corner.
 The replica margin is the time from the last data sense trip to SAE, over
 40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
@@ -268,7 +268,7 @@ table.
 ==================
 
 The standby currents are given in the next table, from the CI run of
-commit 535f2df. The array's figure is per bit, with all lines at their
+commit 0a254b0. The array's figure is per bit, with all lines at their
 standby levels, taken from the worse of all 0 and all 1 stored. The
 macro's figures are drawn from VDD and VDDA together with CEN high and
 CLK stopped, and are held to the array's limit of 50 nA a bit applied to
@@ -294,7 +294,7 @@ open.
 ==========================
 
 The supply power with reads and writes alternating at 50 MHz is given in
-the next table, from the CI run of commit 535f2df on extracted cells,
+the next table, from the CI run of commit 0a254b0 on extracted cells,
 against a limit of 1 mW. It is drawn from VDD and VDDA together, test mux
 included, and averaged over eight whole cycles, one access a cycle. The
 energy per access is that power multiplied by the 20 ns cycle, which
@@ -303,20 +303,20 @@ makes it the mean over a read cycle and a write cycle.
 =========================== ========= ================
 Figure                      Value     Where
 =========================== ========= ================
-Supply power                0.255 mW  tt, 1.8 V, 27 C
-Energy per access           5.09 pJ   tt, 1.8 V, 27 C
+Supply power                0.253 mW  tt, 1.8 V, 27 C
+Energy per access           5.07 pJ   tt, 1.8 V, 27 C
 =========================== ========= ================
 
 The energy of a read and of a write alone, as the model takes them from
 the block runs of its bench at each corner, is given in the next table
-(CI run of commit 535f2df, model bench, extracted cells). The block runs
+(CI run of commit 0a254b0, model bench, extracted cells). The block runs
 leave out the test mux.
 
 ====================== ====== ====== ====== ====== ======
 Energy (pJ)            tt     ss     ff     sf     fs
 ====================== ====== ====== ====== ====== ======
-Read                   5.69   2.92   7.67   2.82   7.53
-Write                  3.64   1.93   4.86   1.85   4.83
+Read                   5.74   2.92   7.61   2.82   7.52
+Write                  3.66   1.93   4.86   1.85   4.88
 ====================== ====== ====== ====== ====== ======
 
 7. Data retention voltage
@@ -325,7 +325,7 @@ Write                  3.64   1.93   4.86   1.85   4.83
 The data retention voltage is the lowest VDDA at which both lobes of the
 hold butterfly of bitcell9t stay open, stepped down by 25 mV with the
 bitlines at VDD. Its stretch target is 0.8 V at 27 C, typical. The next
-table gives the typical figure from the CI run of commit 535f2df and the
+table gives the typical figure from the CI run of commit 0a254b0 and the
 highest figures of the 13 crossings of process, supply and temperature
 from `make crossings` at commit bfd05c5, all on the extracted cell.
 
@@ -344,7 +344,7 @@ through a header is not built.
 ==================
 
 The array is drawn in Magic from the kit's device generators under the
-ordinary logic rules. In the CI run of commit 535f2df it was clean in
+ordinary logic rules. In the CI run of commit 0a254b0 it was clean in
 KLayout's DRC deck and Magic's full rules, and netgen LVS matched 2,448
 devices and 83 ports. The sizes on the cells' frames are given in the
 next table.
@@ -396,7 +396,7 @@ Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine and
 =========================== ========================================= ===================================================
 
 The model, the logic and the flow gave the figures in the next table
-(CI run of commit 535f2df). The model's read access is the sum of its
+(CI run of commit 0a254b0). The model's read access is the sum of its
 clock buffer, decode, read bitline, replica lag and output stage delays,
 each taken from block runs at the corner, and is compared with the full
 read path of the core on extracted cells at the same corner.
@@ -404,7 +404,7 @@ read path of the core on extracted cells at the same corner.
 =========================================================== ======== =========================
 Figure                                                      Limit    Value
 =========================================================== ======== =========================
-Model read access against the core, worst corner            15%      0.65% (ff)
+Model read access against the core, worst corner            15%      0.67% (ff)
 Full March C- against the model, every corner               0        0 failures
 March C- engine testbench, Icarus and Verilator             0        0 failures (9 cases each)
 Engine and mux outputs unknown after reset, Icarus          0        0
@@ -421,7 +421,7 @@ section 3.5 includes.
 =========================== ====== ====== ====== ====== ======
 Figure (ns)                 tt     ss     ff     sf     fs
 =========================== ====== ====== ====== ====== ======
-Model read access           1.526  4.238  1.209  3.513  1.456
-Core, full read path        1.517  4.237  1.199  3.520  1.448
+Model read access           1.526  4.239  1.208  3.515  1.456
+Core, full read path        1.521  4.239  1.200  3.523  1.447
 =========================== ====== ====== ====== ====== ======
 

@@ -654,3 +654,389 @@ transient's plot and were destroyed with it, so every bisection step
 moved the same way and the data setup and hold both came out 2.5 ns.
 Every variable of the search is now made in the const plot before the
 first transient, as in the deck before the split.
+
+3.6 Whole-core decks on device bypass and 2 ns steps
+----------------------------------------------------
+
+Clean-clone CI runs held to two cores took 84 minutes on this machine
+(535f2df) and 121 minutes on another 8-core machine of the workplace
+(590ffef), against its limit of 120 minutes, and a whole-core run costs
+about 12.5 s of one thread a simulated cycle. The
+function, read_access and power decks and the model bench's full read
+path now run with `option bypass=1`, so a device whose terminal voltages
+have not moved keeps its last evaluation, and take steps of up to 2 ns
+where they took 0.5 ns. Most of the read_access bench's time points lie
+in its breakpoint grid, so its grid now runs from the CLK edge at the pin
+to 6.1 ns after it, just past the 6 ns limit, where it ran from 0.5 ns
+before the edge to 6.5 ns after it. The grid stays at 50 ps. With 100 and
+200 ps, read access at ff, 1.35 V, -40 C came to 2.770 and 2.776 ns
+against 2.751 ns, since the read path itself, and not only the crossing
+of Q, needs the short steps.
+
+The table below gives the figures and the CPU time of one ngspice run
+before and after, each pair run side by side on this machine with
+bitcell9t, replica9t and the mux's kit cells extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - After
+     - CPU before (s)
+     - CPU after (s)
+   * - function, tt
+     - bits correct of 512
+     - 512
+     - 512
+     - 987
+     - 747
+   * - read_access, ss, -40 C
+     - read access (ns)
+     - 4.6791
+     - 4.6833
+     - 152
+     - 125
+   * - read_access, ff, -40 C
+     - read access (ns)
+     - 2.7509
+     - 2.7491
+     -
+     -
+   * - power, tt
+     - supply power (mW)
+     - 0.25458
+     - 0.25446
+     - 155
+     - 118
+
+Device bypass was left out where it moved a figure. On write_time at ss,
+1.35 V, -40 C it moved the second flip from 0.760 to 0.741 ns, and at tt,
+-40 C the first flip from 0.592 to 0.622 ns. A 2 ns step cap moved the
+two flips at ss by 0.9% and 1.3% for no saving, so write_time keeps its
+settings. The standby bench, whose figure is a small current, takes no
+bypass, and a 2 ns step cap there moved the current with CLK high from
+2.057 to 2.092 uA at ff, so it keeps its 0.5 ns cap. The transistor-level
+March C- deck keeps the settings of its recorded run.
+
+3.7 Standby bench kept every node
+---------------------------------
+
+The standby bench saved no vector list, so ngspice kept every node of the
+whole core, and its check of 544 storage pairs, a name at a time, took
+about 110 s of a 128 s run at ff, 1.95 V, 125 C. The bench now saves the
+two supply currents and the 544 nodes that it checks, built in the same
+loops. The run takes 22 s, and the three currents are the same to five
+digits (2.7753, 2.0565 and 0.07966 uA).
+
+3.8 Replica-margin operating point by gmin stepping
+---------------------------------------------------
+
+A replica-margin sample took about 12 s of one thread at ss, 1.35 V,
+-40 C, of which the operating point took about 6 s. Direct Newton
+iteration failed after 100 iterations at every corner, and dynamic gmin
+stepping took 84 to 217 more. The generator now writes .nodeset guesses
+for the control's logic levels with CLK low, the inner node of every read
+stack of the replica column and the two NAND-stack nodes of each row
+driver. Newton then converges in 32 to 59 iterations on the same state
+(node voltages within 0.5 mV) in all 240 runs of CI. Smaller or larger
+sets of guesses left Newton failing at -40 C or at 125 C. Over 16 samples
+at ss, sf and fs, both temperatures, every printed figure agreed to the
+last digit but three in their sixth digit, and 40 samples at fs gave a mean
+margin of 825.46 and 809.36 ps and sigma over mean 0.1216 before and
+after. The 16 runs took 97 s against 148 s.
+
+A step cap of 75 or 100 ps moved the output stage's delay by up to 4.7%,
+because the figures are read along the whole read from 1 to 7 ns, and
+device bypass saved nothing measurable, so neither was kept. The guesses
+name inner nodes of control.spice, row_decoder.spice and replica9t. A
+renamed node leaves its guess out with a warning, so the run falls back
+to gmin stepping, with the same figures at the old cost.
+
+CLK then rose 1 ns into each run, although nothing moves between the
+operating point and the edge, so CLK now rises at 0.3 ns and the run ends
+at 7.3 ns in place of 8 ns. Over 4 samples each at ss and fs, both
+temperatures, every printed figure stayed the same to 0.01 ps.
+
+3.9 Decoder on 50 ps steps
+--------------------------
+
+The decoder bench took steps of up to 50 ps over its 80 ns, and direct
+Newton failed at every corner before gmin stepping found the operating
+point. It now goes straight to gmin stepping (`option noopiter`, the same
+operating point in 79 to 102 iterations against 180 to 203), and takes
+steps of up to 0.5 ns, with a breakpoint every 200 ps from each CLK rise
+to 3 ns after it. A run takes about 0.52 of its time (7.8 against 17.9 s
+at ss, 1.35 V, -40 C). CLK to RWL at the replica column went from 1.335
+to 1.328 ns at ss, 1.35 V, -40 C, and no edge at the ten corners of the
+row moved by more than 0.70%. A step cap of 200 ps without the grid moved
+CLK to RWL at ss by 0.93%, and a 125 ps grid moved it at tt, 125 C by
+1.16%. The planted predecoder fault still fails decoder_rows at every
+corner.
+
+3.10 Setup and hold trials from each search's own start
+-------------------------------------------------------
+
+Every trial of a search ran from the saved operating point at 0 ns, moved
+its pins to the search's start levels at 0.5 ns and waited for the edge
+at 6 ns, so about a third of each trial repeated what every other trial
+of the search had done. A preset run now takes each search's start levels
+once, from the saved operating point, and checks every storage pair and
+that no WL or RWL rose. Each trial starts from that state 0.3 ns before
+the search's earliest pin edge (3.2 ns for setup, 4.2 ns for hold), with
+CLK and the pins moved to match, and the figures are printed in the
+run's own time. The search decks save only CLK, the WLs, the RWLs and the
+two checked cells, and run with device bypass. At ss and sf the eight
+runs took 0.75 of their former time (1218 s of run time against 1623 s
+of ngspice user time), and every row figure stayed the same.
+The read setup of the address at ss moved by one search step, from 0.141
+to 0.125 ns, since its push-out was decided by 2.2 ps in one run and
+0.5 ps in the other, and the row takes the write setup (0.156 ns).
+
+Starting each trial 0.3 ns before its own edge cost 10% less again but
+moved the CEN setup at ss and the WEN write setup at sf by one step, and a
+100 ps step cap read the selected line's crossing up to 17 ps late, a
+third of the 50 ps push-out limit, so neither was kept. With caps of 75
+and 100 ps, seven and four row figures at ss and sf moved by one search
+step.
+
+3.11 Model decode on 20 ps steps
+--------------------------------
+
+The model bench's decode run took steps of 20 ps over its two cycles. It
+now takes steps of up to 100 ps, with a breakpoint every 80 ps from
+0.1 ns before each rising edge to 2 ns after the read edge and 3.5 ns
+after the write edge, so RE, RWL and the far cell's flip are still timed
+on steps of about 20 ps. The run takes 27 s against 75 s at ss, 1.35 V,
+-40 C, and every parameter moved by 0.39% or less. A 200 ps cap moved
+the write energy by 1.5%, and device bypass moved the read charge by
+0.46%, so neither was kept.
+
+3.12 write_time ran an idle cycle after its last write
+------------------------------------------------------
+
+The write_time bench ran a third cycle with CEN high after the second
+write, although its last figure is read 2 ns after WL falls, about 8 ns
+after the second write's edge at ss, 1.35 V, -40 C. The run now ends
+12 ns after that edge. A transient up to a given time does not depend on
+what the sources do after it, so every figure is the same (0.78401 and
+0.76044 ns at ss, -40 C), and a run takes 32 s against 38 s.
+
+The flip figure depends on the solver's steps far more than its
+resolution suggests. Moving the inputs with CLK's falling edge (3.13)
+took the second flip at ss, 1.35 V, 125 C from 0.467 to 0.402 ns and the
+first at tt, -40 C from 0.592 to 0.615 ns, with no change to the
+circuit. The split of the storage pair is read on the transient's own
+points, about 330 of them over the run, so its zero crossing is
+interpolated across steps of tens of picoseconds. The bench keeps its
+former settings and input timing, and the row has a margin of almost four
+against the 3 ns limit. A breakpoint grid through each flip, as in
+read_access, is the fix, and it will move the figures.
+
+3.13 Inputs moving 2 ns after CLK fell
+--------------------------------------
+
+The whole-core decks moved their inputs 8 ns before each rising edge,
+2 ns after CLK fell, so the solver restarted its short steps twice in the
+low phase. About a fifth of the function bench's time points followed the
+input edges. The inputs now move 10 ns before the rising edge, with CLK's
+falling edge, when every operation has ended. On the first 200 ns of the
+function bench at tt this took 1033 time points and 92 s against 1120
+and 103 s. The write_time and March C- decks keep the former timing
+(3.12).
+
+The read_access bench also wrote the word's unchanged data before its
+first read. It now starts with that read, and measures reads 3 and 5 of
+five operations. With both changes, read access came to 4.688 ns at ss,
+1.35 V, -40 C against 4.679 ns for 590ffef, 2.753 and 2.478 ns at ff
+against 2.751 and 2.480 ns, and 3.912 ns at sf, -40 C against 3.917 ns.
+Supply power at tt came to 0.2539 mW against 0.2546 mW, since its
+average now runs over whole cycles that start with the falling edge.
+Function read 512 of 512 bits at tt and ss.
+
+3.14 Inputs on CLK's corners, and looser steps for the function bench
+---------------------------------------------------------------------
+
+With 3.6 to 3.13, a clean-clone CI run of e3d9fcc held to two cores took
+10,330 s of CPU beside a run of 590ffef held to two other cores, which
+took 13,347 s: 0.774 of its time, past the three quarters that the cost
+allows. The function bench alone took a third of the run.
+
+The inputs moved with CLK's falling edge, but on corners 50 ps later than
+CLK's own (10.00 and 10.10 ns before the rise against 10.05 and 9.95 ns),
+so the solver restarted its short steps at four breakpoints in 150 ps.
+The inputs of the function, read_access and power decks and of the model
+bench's full read path now take CLK's two corners. Over the whole
+function bench at tt, run side by side, this took 5789 accepted time
+points against 6362 and 640 s against 669 s, with 512 bits correct in
+both. Read access came to 4.6882 ns at ss, 1.35 V, -40 C against 4.6880
+ns and 2.7517 ns at ff, 1.35 V, -40 C against 2.7529 ns, supply power at
+tt to 0.25326 mW against 0.2539 mW (0.2546 mW for 590ffef), and the
+model's error to 0.359% at tt and 0.674% at ff against 0.402% and 0.697%.
+
+About a sixth of the function bench's time points were rejected by the
+truncation-error check, and about six Newton iterations were taken a
+point. A higher iteration limit a point (itl4 30 against 10) changed
+nothing, so the rejections are not failed Newton solves. The bench's
+figure is a count of logic levels read 1 ns before each next edge, so it
+now takes a truncation-error tolerance (trtol) of 10 against the
+default 7, and every bench that reads a time keeps the default. On the
+first 400 ns of the bench at tt, in two sets of runs side by side (the
+second beside a CI run, hence its longer times):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - trtol
+     - Time points
+     - Rejected
+     - Iterations
+     - CPU (s)
+   * - first
+     - 7
+     - 1964
+     - 316
+     - 10,124
+     - 157.6
+   * - first
+     - 14
+     - 1449
+     - 163
+     - 8108
+     - 128.3
+   * - second
+     - 7
+     - 1964
+     - 316
+     - 10,124
+     - 187.8
+   * - second
+     - 10
+     - 1695
+     - 266
+     - 9046
+     - 168.4
+
+With 14, all five corners read 512 of 512 bits with every Q within 2 uV
+of the default run, but the peak of SAE, which the bench compares with
+90% of VDD to count a read as sensed, read up to 1.572 V at sf, 1.35 V,
+-40 C against 1.386 V with the default, as the coarser steps overshot
+its fast edge. With 10, ss and sf read 512 bits, every Q within 1 uV and
+SAE's peak at most 1.406 V at sf and 1.404 V at ss against 1.386 and
+1.399 V, so 10 was kept. In the CI run of 0a254b0 held to two cores,
+all five corners read 512 bits with every Q within 1 uV of the run of
+590ffef, and SAE's highest peak rose by at most 54 mV, at ff and fs,
+1.95 V, 125 C (2.066 against 2.012 V at fs).
+
+3.15 Summary of the changes
+---------------------------
+
+The next table gathers the figure and the CPU time of one ngspice run
+before and after each change of 3.6 to 3.14, each pair run on this
+machine at the corner named, at 1.35 V, -40 C for ss and sf, 1.95 V,
+125 C for ff and 1.8 V, 27 C for tt. Where a change was timed on several
+runs together, the time is their sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench, corner
+     - Figure
+     - Before
+     - After
+     - CPU before (s)
+     - CPU after (s)
+   * - 3.6
+     - function, tt
+     - bits correct of 512
+     - 512
+     - 512
+     - 987
+     - 747
+   * - 3.6
+     - read_access, ss
+     - read access (ns)
+     - 4.6791
+     - 4.6833
+     - 152
+     - 125
+   * - 3.6
+     - power, tt
+     - supply power (mW)
+     - 0.25458
+     - 0.25446
+     - 155
+     - 118
+   * - 3.7
+     - standby, ff
+     - current, CLK low (uA)
+     - 2.7753
+     - 2.7753
+     - 128
+     - 22
+   * - 3.8
+     - replica_margin, 16 samples at ss, sf and fs, both temperatures
+     - printed figures
+     - reference
+     - all equal but 3, which differ in the sixth digit
+     - 148
+     - 97
+   * - 3.9
+     - decoder, ss
+     - CLK to RWL at the replica column (ns)
+     - 1.335
+     - 1.328
+     - 17.9
+     - 7.8
+   * - 3.10
+     - setup and hold, ss and sf, eight runs
+     - address read setup at ss (ns), the only figure that moved
+     - 0.141
+     - 0.125
+     - 1623
+     - 1218
+   * - 3.11
+     - model decode run, ss
+     - model parameters
+     - reference
+     - each within 0.39%
+     - 75
+     - 27
+   * - 3.12
+     - write_time, ss
+     - second flip (ns)
+     - 0.76044
+     - 0.76044
+     - 38
+     - 32
+   * - 3.13
+     - function, tt, first 200 ns
+     - time points
+     - 1120
+     - 1033
+     - 103
+     - 92
+   * - 3.14
+     - function, tt
+     - bits correct of 512
+     - 512
+     - 512
+     - 669
+     - 640
+   * - 3.14
+     - function, tt, first 400 ns, trtol 10
+     - time points
+     - 1964
+     - 1695
+     - 187.8
+     - 168.4
+   * - 3.14
+     - power, tt
+     - supply power (mW)
+     - 0.2539
+     - 0.25326
+     - 119.6
+     - 117.0

@@ -312,5 +312,30 @@ concern.
        states its CPU time and runs where its figure is worst.
      - CI runs on a fresh clone: 535f2df in 1807 s on 8 cores and 192
        CPU-minutes, and in 5017 s held to 2 cores and 165 CPU-minutes;
-       ac1abbd in 1869 s on 8 cores and 200 CPU-minutes. No run came
-       within half its time-out (README, section 3.7)
+       ac1abbd in 1869 s on 8 cores and 200 CPU-minutes; 0a254b0 in
+       1407 s on 8 cores and 153 CPU-minutes, and in 4592 s held to 2
+       cores and 151 CPU-minutes, beside 590ffef held to two other cores
+       in 6672 s and 218 CPU-minutes. No run came within half its
+       time-out (README, section 3.7)
+   * - R35
+     - The CI of 590ffef, green on 8 cores, took 121 minutes held to 2
+       cores on another machine of the workplace, past its limit of 120,
+       and each later step adds whole-core runs at about 12.5 s of one
+       thread a simulated cycle.
+     - critical
+     - Each run is made cheaper with every figure within its resolution
+       or 1%: device bypass and steps of up to 2 ns on the whole-core
+       decks (design notes 3.6), saved vectors on the standby bench
+       (3.7), starting guesses for the replica margin's operating point
+       (3.8), a cheaper decoder and model decode run (3.9, 3.11),
+       setup and hold trials started from each search's own preset
+       (3.10), inputs moving on the corners of CLK's falling edge (3.13,
+       3.14), and a truncation-error tolerance of 10 on the function
+       bench, which reads logic levels alone (3.14). Settings that moved
+       a figure are listed there and were dropped.
+     - The two-core runs side by side: 0a254b0 took 0.69 of the CPU
+       time of 590ffef, and every figure of the README stayed within 1%
+       but the model's error, which moved by at most 0.11 percentage
+       points, 1.6 ps of the read access it compares (README, section
+       3.7). A run held to two cores alone on the machine has not been
+       made.

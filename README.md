@@ -88,8 +88,9 @@ pins less RST_N, TM and the three self-test outputs.
 
 ### 3.1 Sign-off run
 
-The figures below come from the CI run of commit 535f2df on 2026-12-26
-(`.ci/run` on a fresh clone with an empty HOME, which runs `make check`).
+The figures below come from the CI run of commit 0a254b0 on 2026-12-27
+held to two cores (`.ci/run` on a fresh clone with an empty HOME, which
+runs `make check`; section 3.7).
 `signoff run signoff/array.toml` and `signoff run signoff/ninecell.toml`
 both ended in SIGNOFF PASS, with all 30 items of the macro's specification
 table met and all four planted faults caught. In every bench bitcell9t
@@ -113,29 +114,29 @@ model in Icarus against the core on extracted cells.
 |--------------------------------------------------------|---------------------|-----------|-----------------------|-----------------|
 | Checkerboard and inverse through the test mux, typical | 512 of 512          | 512       | tt                    | extracted cells |
 | The same, every corner                                 | 512 of 512          | 512       | all five corners      | extracted cells |
-| Read access, CLK at the pin to the last Q within 10%   | 6 ns                | 4.68 ns   | ss, 1.35 V, -40 C     | extracted cells |
-| Read access (stretch)                                  | 4 ns                | 4.68 ns, missed | ss, 1.35 V, -40 C | extracted cells |
+| Read access, CLK at the pin to the last Q within 10%   | 6 ns                | 4.69 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| Read access (stretch)                                  | 4 ns                | 4.69 ns, missed | ss, 1.35 V, -40 C | extracted cells |
 | Write, WL rise to storage-node flip                    | 3 ns                | 0.78 ns   | ss, 1.35 V, -40 C     | extracted cells |
 | Read SNM, RWL high, mean minus 3 sigma of 40 samples   | 200 mV min          | 400.4 mV  | sf, 1.35 V            | extracted cells |
 | Write margin, mean minus 3 sigma of 40 samples         | 150 mV min          | 308.0 mV  | fs, 1.35 V            | extracted cells |
 | Array standby leakage per bit                          | 50 nA               | 0.481 nA  | ff, 1.95 V, 125 C     | extracted array |
-| Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.255 mW  | tt                    | extracted cells |
-| Model read access against the transistors              | 15%                 | 0.65%     | ff                    | model           |
+| Supply power, reads and writes alternating, 50 MHz     | 1 mW                | 0.253 mW  | tt                    | extracted cells |
+| Model read access against the transistors              | 15%                 | 0.67%     | ff                    | model           |
 | Full March C- against the model, failures              | 0                   | 0         | all five corners      | model           |
 | Data retention voltage (stretch)                       | 0.8 V               | 0.175 V   | tt                    | extracted cells |
 
 The read access includes the test mux's clock leg, which passes CLK to
 the core about 0.45 ns later at ss, 1.35 V, -40 C (design note 1.30). The
-4 ns stretch row is missed there alone (4.68 ns). The read access of
+4 ns stretch row is missed there alone (4.69 ns). The read access of
 every corner is given in the next table, in ns.
 
 | Corner | -40 C | 125 C |
 |--------|-------|-------|
 | tt     | 3.59  | 3.05  |
-| ss     | 4.68  | 3.80  |
+| ss     | 4.69  | 3.80  |
 | ff     | 2.75  | 2.48  |
-| sf     | 3.92  | 2.95  |
-| fs     | 3.57  | 3.24  |
+| sf     | 3.91  | 2.95  |
+| fs     | 3.57  | 3.23  |
 
 The project's own rows gave the figures in the next table. The replica
 margin is the time from the last data sense trip to SAE, over 40 mismatch
@@ -149,7 +150,7 @@ applied to all 256 bits.
 | Figure                                                 | Limit      | Worst      | Where                 | View            |
 |--------------------------------------------------------|------------|------------|-----------------------|-----------------|
 | Written cell holds its state 2 ns after WL falls       | pass       | pass       | every corner, 1.35 V  | extracted cells |
-| CLK at the core to the selected RWL at the replica column | 1.4 ns  | 1.335 ns   | ss, 1.35 V, -40 C     | extracted cells |
+| CLK at the core to the selected RWL at the replica column | 1.4 ns  | 1.328 ns   | ss, 1.35 V, -40 C     | extracted cells |
 | Only the addressed WL and RWL rise                     | pass       | pass       | every corner, 1.35 V  | extracted cells |
 | Replica margin, mean                                   | 0 ps min   | 786 ps     | sf, 1.35 V, 125 C     | extracted cells |
 | Replica margin, sigma over mean                        | 0.2222     | 0.122      | fs, 1.35 V, -40 C     | extracted cells |
@@ -168,25 +169,25 @@ applied to all 256 bits.
 The model's parameters come from block runs at each corner, at the
 corner's own supply and temperature, and its read access is the sum of
 five of them. The next table gives them with the full read path of the
-core on extracted cells (CI run of 535f2df, model bench). March C- ran in
+core on extracted cells (CI run of 0a254b0, model bench). March C- ran in
 Icarus against the model at every corner with no failure. The setup and
 hold window of the model is the rows' own 0.5 ns, which CI holds at every
 corner.
 
 | Figure (ns unless noted)          | tt     | ss     | ff     | sf     | fs     |
 |-----------------------------------|--------|--------|--------|--------|--------|
-| CLK to RE (clock buffer)          | 0.322  | 0.843  | 0.262  | 0.801  | 0.295  |
+| CLK to RE (clock buffer)          | 0.321  | 0.844  | 0.261  | 0.803  | 0.294  |
 | RE to RWL at the replica column   | 0.168  | 0.483  | 0.138  | 0.429  | 0.159  |
 | RWL to the slowest data trip      | 0.438  | 1.252  | 0.330  | 0.846  | 0.441  |
 | Data trip to SAE (replica lag)    | 0.399  | 1.107  | 0.315  | 0.948  | 0.363  |
 | SAE to Q                          | 0.199  | 0.554  | 0.165  | 0.489  | 0.198  |
-| Model read access                 | 1.526  | 4.238  | 1.209  | 3.513  | 1.456  |
-| Core read access, full path       | 1.520  | 4.240  | 1.201  | 3.521  | 1.449  |
-| Error (%)                         | 0.41   | 0.04   | 0.65   | 0.23   | 0.50   |
-| Write, CLK to flip                | 0.807  | 2.854  | 0.635  | 2.899  | 0.726  |
+| Model read access                 | 1.526  | 4.239  | 1.208  | 3.515  | 1.456  |
+| Core read access, full path       | 1.521  | 4.239  | 1.200  | 3.523  | 1.447  |
+| Error (%)                         | 0.36   | 0.01   | 0.67   | 0.24   | 0.62   |
+| Write, CLK to flip                | 0.808  | 2.855  | 0.634  | 2.902  | 0.724  |
 | Standby current (uA)              | 0.398  | 0.175  | 2.545  | 0.150  | 1.816  |
-| Energy per read (pJ)              | 5.69   | 2.92   | 7.67   | 2.82   | 7.53   |
-| Energy per write (pJ)             | 3.64   | 1.93   | 4.86   | 1.85   | 4.83   |
+| Energy per read (pJ)              | 5.74   | 2.92   | 7.61   | 2.82   | 7.52   |
+| Energy per write (pJ)             | 3.66   | 1.93   | 4.86   | 1.85   | 4.88   |
 
 The core's read access here is that of the core alone, so it lacks the
 clock leg of the wrapper that the read_access row includes.
@@ -202,10 +203,12 @@ the right value, no other WL or RWL rises above 10% of VDD, and the
 selected line reaches 50% at most 50 ps later than with the pin in good
 time. The search steps are 15.6 ps, and a negative setup means the input
 may arrive after the edge. CEN is judged on a write, WEN on both. The ss
-and sf columns come from the CI run of 535f2df, and the others from `make
+and sf columns come from the CI run of 0a254b0, and the others from `make
 setup-hold` on the benches of commit ad92239 (runs/setup_hold.log), all
 with bitcell9t, replica9t and the mux's kit cells extracted and the
-periphery on its schematic.
+periphery on its schematic. `make setup-hold` was not rerun on the
+cheaper searches of design notes 3.10, whose ss and sf figures are those
+of the former benches to the printed digit.
 
 | Figure (ns, at most 0.5) | tt     | ss     | ff     | sf     | fs     | ff, -40 C |
 |--------------------------|--------|--------|--------|--------|--------|-----------|
@@ -234,7 +237,7 @@ limit as close as 25 ps there.
 The array is drawn by layout/array.tcl from the kit's device generators
 under the ordinary logic rules, and is clean in KLayout's DRC deck and
 Magic's full rules, with netgen LVS matching 2,448 devices and 83 ports
-(CI run of 535f2df). The next table gives the sizes, on the cells' frames.
+(CI run of 0a254b0). The next table gives the sizes, on the cells' frames.
 
 | Item                      | Size                                                   |
 |---------------------------|--------------------------------------------------------|
@@ -279,7 +282,7 @@ run through the test mux on extracted cells at commit 5bbe118, sensed all
 
 ### 3.6 Planted faults
 
-The four planted faults were caught in the CI run of 535f2df. An upper
+The four planted faults were caught in the CI run of 0a254b0. An upper
 predecoder that takes AL2 on both inputs in place of AL2 and AL3 failed
 decoder_rows at every corner. Dummy read stacks on the replica bitline
 with their RWL tied to VDDA in place of VSS gave 35,805 nA a bit of
@@ -295,75 +298,85 @@ array's LVS.
 
 ### 3.7 CI time and cost
 
-A run of `.ci/run` on a fresh clone of ac1abbd with an empty HOME, on 8
-cores, took 1869 s (31 minutes) and 11,992 s of CPU (200 minutes, user
-and system, children included), with both configurations ending in
-SIGNOFF PASS and the figures of section 3.1. It ran without a copy of the
-locked limits beside the clone, so its lock check had nothing to compare.
-The run of 535f2df, whose circuits and benches are the same, took 1807 s
-and 192 CPU-minutes with the lock compared and passed. The array's
-configuration runs first, on two lanes, and takes under a minute. `make
-check` then gives the macro's configuration a lane a core, at most seven,
-since a whole-core run holds about 3.1 GB of the machine's 23 GB. Its
-spec check took 1747 s and its faults 72 s.
+The cost of CI was cut against the run of 590ffef, with every figure
+within its resolution or 1% of that run (design notes 3.6 to 3.15). The
+function, read_access and power decks and the model's full read path run
+with device bypass and steps of up to 2 ns between edges, and their
+inputs move on the corners of CLK's falling edge; read_access keeps its
+50 ps grid from the CLK edge to just past its 6 ns limit and starts with
+its first read; the function bench, which reads logic levels alone,
+takes a truncation-error tolerance of 10 against the default 7; the
+standby bench saves only the nodes that it checks; the replica-margin
+runs start Newton from guessed logic levels and start CLK sooner; the
+decoder and the model's decode run take longer steps with a breakpoint
+grid through each edge; and each setup and hold trial starts from its
+search's own preset state. The leakage and standby currents, write_time
+and the transistor-level March C- keep their former settings.
+
+Commits 0a254b0 and 590ffef were run by `.ci/run` on fresh clones with
+empty HOMEs side by side on this 8-core machine, each held to two cores
+of its own by taskset, so that `make check` gave signoff two lanes each.
+0a254b0 took 4592 s (77 minutes) and 9,053 s of CPU (151 minutes, user
+and system, children included), and 590ffef 6672 s (111 minutes) and
+13,072 s of CPU (218 minutes), so 0a254b0 took 0.69 of the CPU time
+of 590ffef. The run of 590ffef started 12 minutes before the other,
+beside runs of single benches, and ended 23 minutes after it, alone.
+Both ended with both configurations in
+SIGNOFF PASS. The spec check of 0a254b0 took 4427 s and its faults
+108 s. A run of 0a254b0 held to two cores alone on the machine has not
+been made.
+
+The same commit, run by `.ci/run` on a fresh clone with an empty HOME on
+8 cores, alone on the machine, took 1407 s (23 minutes) and 9,174 s of
+CPU (153 minutes), with both configurations in SIGNOFF PASS and the
+locked limits compared and passed. The array's configuration runs first,
+on two lanes, and takes under a minute. `make check` then gives the
+macro's configuration a lane a core, at most seven, since a whole-core
+run holds about 3.1 GB of the machine's 23 GB. Its spec check took
+1284 s and its faults 65 s, and its bench times summed to 152.2 minutes
+against 154.3 on two lanes.
+
+Against the run of 590ffef, every figure of sections 3.1 and 3.2 but the
+model's error stayed within 1%, and every setup and hold figure the
+same. Read access moved by at most 0.2% (4.688 against 4.679 ns at ss,
+1.35 V, -40 C), CLK to RWL by 0.5% (1.328 against 1.335 ns at ss),
+supply power by 0.5% (0.2533 against 0.2546 mW) and every other figure
+of the model by at most 1.0%. The model's error, a difference of two
+read access figures, moved by at most 0.11 percentage points, at fs,
+1.95 V, 125 C (0.62% against 0.50%), which is 1.6 ps of its read
+access.
 
 After signoff, `make check` prints the time of each bench, summed over
 its runs (measure/run_times.py, from the first to the last file written
-in each run folder), and then the open items of signoff/pending. Every
-run is one ngspice thread, so this is its CPU time while it shares the
-machine with the other lanes. The next table gives those of the run of
-ac1abbd. Time-outs are those of the configuration, and no run came within
-half of its own.
+in each run folder). Every run is one ngspice thread, so this is its CPU
+time while it shares the machine with the other lanes. The next table
+gives those of the two runs side by side. Time-outs are those of the
+configuration, and no run came within half of its own.
 
-| Bench                    | Runs | CPU minutes | Longest run (min) | Time-out (min) |
-|--------------------------|------|-------------|-------------------|----------------|
-| function                 | 5    | 67.5        | 14.1              | 120            |
-| replica_margin           | 240  | 34.4        | 0.2               | 30             |
-| read_access              | 10   | 24.7        | 2.7               | 60             |
-| model                    | 5    | 18.8        | 3.9               | 30             |
-| setup_hold_address       | 2    | 9.1         | 4.6               | 30             |
-| setup_hold_wen           | 2    | 8.8         | 4.4               | 30             |
-| write_time               | 10   | 6.3         | 0.7               | 60             |
-| setup_hold_data          | 2    | 4.5         | 2.3               | 30             |
-| setup_hold_cen           | 2    | 4.4         | 2.2               | 30             |
-| decoder                  | 10   | 3.1         | 0.4               | 30             |
-| standby                  | 2    | 3.1         | 1.6               | 30             |
-| power                    | 1    | 2.6         | 2.6               | 60             |
-| write_margin             | 400  | 2.5         | 0.0               | 30             |
-| flow                     | 1    | 1.5         | 1.5               | 15             |
-| snm                      | 200  | 1.4         | 0.0               | 30             |
-| logic                    | 1    | 0.9         | 0.9               | 30             |
-| leakage                  | 1    | 0.3         | 0.3               | 30             |
-| drv                      | 1    | 0.1         | 0.1               | 30             |
-| fault aliased_predecoder | 13   | 3.5         | 1.2               |                |
-| fault last_fail_address  | 2    | 1.5         | 0.7               |                |
-| fault dummy_tied_high    | 4    | 0.5         | 0.3               |                |
-| All runs                 | 914  | 199.5       |                   |                |
-
-The commit 535f2df was also run by `.ci/run` on a fresh clone with an
-empty HOME, held to two cores by taskset, so that `make check` gave
-signoff two lanes. It took 5017 s (84 minutes) and 9,877 s of CPU (165 minutes), with
-both configurations ending in SIGNOFF PASS and the same setup and hold
-figures, within the workplace's 120 minutes for CI. Its spec check took
-4843 s and its faults 126 s, and no run came within half of its
-time-out. The runs cost less CPU on two lanes than on seven (a function
-run 12.3 against 13.7 minutes on average in the run of 535f2df, a
-replica-margin sample 6.8 against 8.5 s), since fewer whole-core runs
-share the memory bandwidth.
-
-The first complete macro's CI took 42 to 46 minutes here and 82 and 89
-minutes on another 8-core machine, where both setup and hold searches
-passed their 40-minute time-out. Each search then ran 120 transients in
-one bench, every one with its own operating point, and started after the
-locked rows. A run of that configuration on six lanes here, beside
-setup and hold runs of this work and stopped before its end, gave 70
-CPU-minutes for function, 28 for model, 27 for read_access and 7 for
-decoder, and 0.26 minutes a replica-margin sample (about 62 for all 240),
-and its two searches had taken 15 minutes each when it was stopped. The
-searches are now four benches a corner with one operating point each
-(section 3.3). The replica-margin and decoder benches and the model's
-full path take steps of up to 50 ps where they took 20 or 25 ps between
-edges (design notes 3.3), which moved their figures by 4 ps at most.
+| Bench | Runs | 590ffef, CPU minutes | 0a254b0, CPU minutes | Longest run of 0a254b0 (min) | Time-out (min) |
+|---|---|---|---|---|---|
+| function | 5 | 75.5 | 47.3 | 10.3 | 120 |
+| replica_margin | 240 | 37.0 | 27.8 | 0.1 | 30 |
+| read_access | 10 | 27.9 | 21.1 | 2.2 | 60 |
+| model | 5 | 18.9 | 12.8 | 2.7 | 30 |
+| setup_hold_address | 2 | 9.0 | 7.1 | 3.6 | 30 |
+| setup_hold_wen | 2 | 7.9 | 6.8 | 3.4 | 30 |
+| write_time | 10 | 6.4 | 5.6 | 0.6 | 60 |
+| fault aliased_predecoder | 13 | 11.7 | 5.2 | 1.8 |  |
+| setup_hold_data | 2 | 4.6 | 3.6 | 1.9 | 30 |
+| setup_hold_cen | 2 | 4.7 | 2.6 | 1.3 | 30 |
+| write_margin | 400 | 2.4 | 2.4 | 0.0 | 30 |
+| decoder | 10 | 3.6 | 2.3 | 0.4 | 30 |
+| fault last_fail_address | 2 | 2.7 | 2.1 | 1.1 |  |
+| power | 1 | 2.6 | 1.9 | 1.9 | 60 |
+| flow | 1 | 2.0 | 1.7 | 1.7 | 15 |
+| snm | 200 | 1.4 | 1.2 | 0.0 | 30 |
+| logic | 1 | 1.6 | 1.0 | 1.0 | 30 |
+| standby | 2 | 4.8 | 0.7 | 0.3 | 30 |
+| fault dummy_tied_high | 4 | 0.7 | 0.6 | 0.3 |  |
+| leakage | 1 | 0.3 | 0.4 | 0.4 | 30 |
+| drv | 1 | 0.1 | 0.1 | 0.1 | 30 |
+| All runs | 914 | 225.8 | 154.3 |  |  |
 
 On the function bench at tt (65 cycles), the whole core costs 9.3 s of
 one thread a simulated 20 ns cycle with the extracted cells and 7.0 s on
@@ -373,7 +386,9 @@ estimated wire and 64 dummy stacks cost 11.5 to 12.1 s a cycle. All are
 above the 6 s budget. In the CI run of 535f2df the five function runs,
 with the test mux in front, took 731 to 846 s (11.2 to 13.0 s a cycle)
 beside six other lanes, since whole-core runs side by side share the
-memory bandwidth.
+memory bandwidth. With the settings above, the five function runs of the
+run of 0a254b0 held to two cores took 519 to 619 s (8.0 to 9.5 s a
+cycle) beside one other lane and the run of 590ffef.
 
 ## 4. Use
 
@@ -382,7 +397,7 @@ Verilator with a C++ compiler, Yosys with its slang frontend, OpenROAD
 and the stock OpenROAD flow under FLOW_HOME, the SKY130 PDK under
 PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only a
 run of `signoff` that ends in SIGNOFF PASS is signed off. Both
-configurations end in SIGNOFF PASS in the CI run of 535f2df.
+configurations end in SIGNOFF PASS in the CI run of 0a254b0.
 Every make target that needs NumPy, matplotlib or pytest first builds
 build/venv from requirements.txt.
 
