@@ -315,8 +315,10 @@ concern.
        ac1abbd in 1869 s on 8 cores and 200 CPU-minutes; 0a254b0 in
        1407 s on 8 cores and 153 CPU-minutes, and in 4592 s held to 2
        cores and 151 CPU-minutes, beside 590ffef held to two other cores
-       in 6672 s and 218 CPU-minutes. No run came within half its
-       time-out (README, section 3.7)
+       in 6672 s and 218 CPU-minutes; 6da3a70 (0a254b0 with documents)
+       in 4380 s held to 2 cores alone on the machine and 144
+       CPU-minutes. No run came within half its time-out (README,
+       section 3.7)
    * - R35
      - The CI of 590ffef, green on 8 cores, took 121 minutes held to 2
        cores on another machine of the workplace, past its limit of 120,
@@ -337,5 +339,7 @@ concern.
        time of 590ffef, and every figure of the README stayed within 1%
        but the model's error, which moved by at most 0.11 percentage
        points, 1.6 ps of the read access it compares (README, section
-       3.7). A run held to two cores alone on the machine has not been
-       made.
+       3.7). Held to two cores alone on the machine, a fresh clone of
+       6da3a70 (0a254b0 with documents) ran `.ci/run` in 4380 s
+       (73 minutes) and 144 CPU-minutes, both configurations in SIGNOFF
+       PASS.

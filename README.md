@@ -323,8 +323,12 @@ of 590ffef. The run of 590ffef started 12 minutes before the other,
 beside runs of single benches, and ended 23 minutes after it, alone.
 Both ended with both configurations in
 SIGNOFF PASS. The spec check of 0a254b0 took 4427 s and its faults
-108 s. A run of 0a254b0 held to two cores alone on the machine has not
-been made.
+108 s. Then a fresh clone of 6da3a70, which adds documents alone to
+0a254b0, was run by `.ci/run` with an empty HOME, held to two cores by
+taskset and alone on the machine. It took 4380 s (73 minutes) and
+8,619 s of CPU (144 minutes), with both configurations in SIGNOFF PASS
+and the locked limits compared and passed. Its spec check took 4231 s
+and its faults 103 s, and its bench times summed to 147.5 minutes.
 
 The same commit, run by `.ci/run` on a fresh clone with an empty HOME on
 8 cores, alone on the machine, took 1407 s (23 minutes) and 9,174 s of
