@@ -14,7 +14,7 @@ import tempfile
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL = ["rtl/march_cm.sv", "rtl/ninecell.sv", "rtl/ninecell_model.sv", "tb/kit_cells.sv"]
+RTL = ["rtl/march_cm.sv", "rtl/ninecell.sv", "rtl/ninecell_model.sv"]
 
 BUILD_SECONDS = 900
 RUN_SECONDS = 120
@@ -26,7 +26,7 @@ CASE = re.compile(r"^(\w+) +done [01] pass [01] address \d+, reference pass [01]
                   r"reads \d+ writes \d+ cycles \d+: (ok|FAIL)$")
 VIOLATIONS = re.compile(r"^model violations (\d+)$")
 FAILURES = re.compile(r"^failures = (\d+)$")
-MODE = re.compile(r"^TM [01]: unknown outputs \d+$")
+PHASE = re.compile(r"^(held|released): unknown outputs \d+$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 ICARUS_FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
 VERILATOR_REPORT = re.compile(r"^- ")
@@ -114,7 +114,7 @@ def unknown_outputs(output):
     for line in output:
         if UNKNOWN.match(line):
             count = int(UNKNOWN.match(line).group(1))
-        elif MODE.match(line):
+        elif PHASE.match(line):
             print(f"{'icarus':<10}{line}")
         elif not ICARUS_FINISH.match(line):
             raise BenchError(f"icarus: unreadable line: {line}")

@@ -24,6 +24,11 @@ module model_tb;
   logic        WEN = 1'b1;
   logic [3:0]  A   = '0;
   logic [15:0] D   = '0;
+  logic        TM    = 1'b0;
+  logic        T_CEN = 1'b1;
+  logic        T_WEN = 1'b1;
+  logic [3:0]  T_A   = '0;
+  logic        T_D   = 1'b0;
   logic [15:0] Q;
   real         supply = 1.8;
 
@@ -40,7 +45,7 @@ module model_tb;
     .E_READ_PJ   (E_READ_PJ),
     .E_WRITE_PJ  (E_WRITE_PJ)
   ) dut (
-    .CLK, .CEN, .WEN, .A, .D, .Q,
+    .CLK, .CEN, .WEN, .A, .D, .TM, .T_CEN, .T_WEN, .T_A, .T_D, .Q,
     .VDD(supply), .VDDA(supply), .VSS(0.0)
   );
 
@@ -57,13 +62,26 @@ module model_tb;
   // ---------------------------------------------------------------
   // One access a cycle
   // ---------------------------------------------------------------
+  // With TM high the access goes through the T_ inputs, and the pins
+  // take the opposite levels, which the latches must ignore.
   task automatic access(input logic write, input logic [3:0] address,
                         input logic [15:0] data, input logic measured);
     #(INPUT_NS);
-    CEN = 1'b0;
-    WEN = !write;
-    A   = address;
-    D   = data;
+    if (TM) begin
+      T_CEN = 1'b0;
+      T_WEN = !write;
+      T_A   = address;
+      T_D   = data[0];
+      CEN   = 1'b1;
+      WEN   = write;
+      A     = ~address;
+      D     = ~data;
+    end else begin
+      CEN = 1'b0;
+      WEN = !write;
+      A   = address;
+      D   = data;
+    end
     #(PERIOD_NS / 2 - INPUT_NS);
     CLK     = 1'b1;
     rise_ns = $realtime;
@@ -84,6 +102,15 @@ module model_tb;
     access(1'b0, 4'd15, 16'haaaa, 1'b1);
     access(1'b1, 4'd15, 16'h5555, 1'b0);
     access(1'b0, 4'd15, 16'h5555, 1'b1);
+
+    // Engine path, words of all ones and all zeros
+    #(INPUT_NS);
+    TM = 1'b1;
+    #(PERIOD_NS - INPUT_NS);
+    access(1'b1, 4'd6, 16'hffff, 1'b0);
+    access(1'b0, 4'd6, 16'hffff, 1'b0);
+    access(1'b1, 4'd6, 16'h0000, 1'b0);
+    access(1'b0, 4'd6, 16'h0000, 1'b0);
 
     if (dut.violations != 0)
       errors = errors + 1;

@@ -10,7 +10,7 @@ module march_cm (
   output logic        T_CEN,
   output logic        T_WEN,
   output logic [3:0]  T_A,
-  output logic [15:0] T_D,
+  output logic        T_D,
   output logic        BIST_DONE,
   output logic        BIST_PASS,
   output logic [3:0]  BIST_FAIL_ADDR
@@ -114,7 +114,7 @@ module march_cm (
       T_CEN          <= 1'b1;
       T_WEN          <= 1'b1;
       T_A            <= 4'd0;
-      T_D            <= 16'h0000;
+      T_D            <= 1'b0;
       check_valid    <= 1'b0;
       check_value    <= 1'b0;
       check_address  <= 4'd0;
@@ -151,7 +151,7 @@ module march_cm (
           T_CEN         <= 1'b0;
           T_WEN         <= read_now;
           T_A           <= address;
-          T_D           <= {16{value_now}};
+          T_D           <= value_now;
           check_valid   <= read_now;
           check_value   <= value_now;
           check_address <= address;

@@ -19,9 +19,25 @@ module ninecell_model #(
   input  logic        CLK, CEN, WEN,
   input  logic [3:0]  A,
   input  logic [15:0] D,
+  input  logic        TM, T_CEN, T_WEN,
+  input  logic [3:0]  T_A,
+  input  logic        T_D,
   output logic [15:0] Q,
   input  real         VDD, VDDA, VSS
 );
+
+  // ---------------------------------------------------------------
+  // Latch select
+  // ---------------------------------------------------------------
+  // TM high takes the engine's inputs, with one T_D for every data bit.
+  logic        selected_cen, selected_wen;
+  logic [3:0]  selected_a;
+  logic [15:0] selected_d;
+
+  assign selected_cen = TM ? T_CEN     : CEN;
+  assign selected_wen = TM ? T_WEN     : WEN;
+  assign selected_a   = TM ? T_A       : A;
+  assign selected_d   = TM ? {16{T_D}} : D;
 
   // ---------------------------------------------------------------
   // State
@@ -106,12 +122,13 @@ module ninecell_model #(
   // Hold window
   // ---------------------------------------------------------------
   // CEN falling just after a rise with CEN high may still start an access
-  // of unknown kind, so it is started here with both outcomes spoiled.
-  always @(CEN or WEN) begin
+  // of unknown kind, so it is started here with both outcomes spoiled. TM
+  // is timed as a control input, whether or not the selected levels move.
+  always @(selected_cen or selected_wen or TM) begin
     control_ns = $realtime;
     if ($realtime - rise_ns < T_HOLD_NS) begin
       if (captured_cen === 1'b1) begin
-        if (CEN !== 1'b1) begin
+        if (selected_cen !== 1'b1) begin
           access_count  = access_count + 1;
           captured_cen  = 1'bx;
           captured_wen  = 1'bx;
@@ -127,13 +144,13 @@ module ninecell_model #(
     end
   end
 
-  always @(A) begin
+  always @(selected_a) begin
     address_ns = $realtime;
     if ($realtime - rise_ns < T_HOLD_NS && captured_cen !== 1'b1)
       spoil(1'b1);
   end
 
-  always @(D) begin
+  always @(selected_d) begin
     data_ns = $realtime;
     if ($realtime - rise_ns < T_HOLD_NS && captured_cen !== 1'b1)
       spoil(1'b0);
@@ -146,10 +163,10 @@ module ninecell_model #(
     logic control_late, address_late, data_late;
 
     rise_ns          = $realtime;
-    captured_cen     = CEN;
-    captured_wen     = WEN;
-    captured_address = A;
-    captured_data    = D;
+    captured_cen     = selected_cen;
+    captured_wen     = selected_wen;
+    captured_address = selected_a;
+    captured_data    = selected_d;
     write_done       = 1'b0;
     read_done        = 1'b0;
     address_moved    = 1'b0;
@@ -158,10 +175,10 @@ module ninecell_model #(
     address_late = rise_ns - address_ns < T_SETUP_NS;
     data_late    = rise_ns - data_ns    < T_SETUP_NS;
 
-    if (CEN !== 1'b1 || control_late) begin
+    if (selected_cen !== 1'b1 || control_late) begin
       access_count = access_count + 1;
 
-      // A CEN or WEN edge inside the window leaves the operation itself unknown
+      // A CEN, WEN or TM edge inside the window leaves the operation unknown
       if (control_late) begin
         captured_cen = 1'bx;
         captured_wen = 1'bx;

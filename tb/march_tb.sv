@@ -211,8 +211,8 @@ module march_tb #(
   int writes = 0;
 
   always @(posedge CLK) begin
-    if (dut.CEN_CORE === 1'b0) begin
-      if (dut.WEN_CORE === 1'b1)
+    if (dut.core.selected_cen === 1'b0) begin
+      if (dut.core.selected_wen === 1'b1)
         reads++;
       else
         writes++;

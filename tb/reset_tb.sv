@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------
-// reset_tb.sv: unknown engine and mux outputs after reset
+// reset_tb.sv: unknown engine outputs after reset
 // ---------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -41,8 +41,10 @@ module reset_tb;
   // ---------------------------------------------------------------
   // Count of unknown bits
   // ---------------------------------------------------------------
-  // Q is left out: it is undefined until the core's first read, in the
-  // model as in silicon, and RST_N does not reach the core.
+  // The engine's registers drive every logic output of the macro: the
+  // status pins and the core's T_ inputs. Q is left out, since it comes
+  // from the core, is undefined until the first read, in the model as in
+  // silicon, and RST_N does not reach the core.
   function automatic int unknown(input logic [15:0] bits, input int width);
     int count = 0;
     for (int i = 0; i < width; i++)
@@ -54,42 +56,36 @@ module reset_tb;
   function automatic int unknown_outputs_now;
     return unknown(16'(BIST_DONE), 1) + unknown(16'(BIST_PASS), 1)
          + unknown(16'(BIST_FAIL_ADDR), 4)
-         + unknown(16'(dut.test.CLK_CORE), 1)
-         + unknown(16'(dut.test.CEN_CORE), 1) + unknown(16'(dut.test.WEN_CORE), 1)
-         + unknown(16'(dut.test.A_CORE), 4) + unknown(dut.test.D_CORE, 16);
+         + unknown(16'(dut.T_CEN), 1) + unknown(16'(dut.T_WEN), 1)
+         + unknown(16'(dut.T_A), 4) + unknown(16'(dut.T_D), 1);
   endfunction
 
   // ---------------------------------------------------------------
-  // Reset in each mode
+  // Reset and release
   // ---------------------------------------------------------------
-  int unknown_outputs = 0;
-  int found;
+  int held;
+  int released = 0;
 
   initial begin
-    for (int mode = 0; mode < 2; mode++) begin
-      @(negedge CLK);
-      #1;
-      TM    = 1'(mode);
-      CEN   = 1'b1;
-      WEN   = 1'b1;
-      A     = 4'd5;
-      D     = 16'h5a5a;
-      RST_N = 1'b0;
+    @(negedge CLK);
+    #1;
+    RST_N = 1'b0;
 
-      // Checked while RST_N is held and once after its release
-      repeat (2) @(negedge CLK);
+    // Checked while RST_N is held, then after each edge of the first
+    // cycle that follows its release
+    repeat (2) @(negedge CLK);
+    #1;
+    held  = unknown_outputs_now();
+    RST_N = 1'b1;
+    repeat (2) begin
+      @(CLK);
       #1;
-      found = unknown_outputs_now();
-      RST_N = 1'b1;
-      @(posedge CLK);
-      #1;
-      found += unknown_outputs_now();
-
-      $display("TM %0d: unknown outputs %0d", mode, found);
-      unknown_outputs += found;
+      released += unknown_outputs_now();
     end
 
-    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("held: unknown outputs %0d", held);
+    $display("released: unknown outputs %0d", released);
+    $display("unknown_outputs = %0d", held + released);
     $finish;
   end
 
