@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp \
-             benches/leakage.sp spice/test_mux.spice
+             benches/leakage.sp
 
 # Engine and test mux through Yosys and OpenROAD
 FLOW_WORK   := build/flow
@@ -41,7 +41,7 @@ LANES := $(shell n=$(CORES); [ $$n -gt 7 ] && n=7; echo $$n)
 ARRAY_LANES := $(shell n=$(CORES); [ $$n -gt 2 ] && n=2; echo $$n)
 
 .PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
-        crossings setup-hold stuck-rwl synth flow datasheet-runs plots clean
+        crossings setup-hold t-data-setup stuck-rwl synth flow datasheet-runs plots clean
 
 all: netlists
 
@@ -68,10 +68,6 @@ benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.p
 
 benches/leakage.sp: benches/leakage_deck.py | venv
 	$(PYTHON) benches/leakage_deck.py
-
-spice/test_mux.spice: flow/test_mux_spice.py flow/config.mk rtl/march_cm.sv rtl/ninecell.sv | venv
-	$(MAKE) synth
-	$(PYTHON) flow/test_mux_spice.py $(MUX_NETLIST)
 
 netlists: $(GENERATED)
 
@@ -157,6 +153,12 @@ setup-hold: netlists layout
 	for point in $(SETUP_HOLD_POINTS); do \
 	    cat build/setup-hold/$$(echo $$point | tr ':' '_').log; \
 	done | tee runs/setup_hold.log
+
+# Data setup through the engine's side at ss, 1.35 V, -40 C, with T_D
+# driven by its kit cell into all 16 latches, recorded in runs/
+t-data-setup: netlists layout
+	mkdir -p runs
+	signoff sim $(CONFIG) setup_hold_t_data --corner ss --out build/t-data-setup 2>&1 | tee runs/t_data_setup.log
 
 # Function at typical with RWL5 held low in a copy, recorded in runs/
 stuck-rwl:

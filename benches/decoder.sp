@@ -46,12 +46,13 @@ Rgrid grid 0 1meg
 * ---------------------------------------------------------------
 * Periphery under test
 * ---------------------------------------------------------------
-Xlatch_cen cen len cenl vdd 0 input_latch
-Xlatch_wen wen len wenl vdd 0 input_latch
-Xlatch_a0  a0  len al0  vdd 0 input_latch
-Xlatch_a1  a1  len al1  vdd 0 input_latch
-Xlatch_a2  a2  len al2  vdd 0 input_latch
-Xlatch_a3  a3  len al3  vdd 0 input_latch
+* TM low, the engine's outputs at their reset levels
+Xlatch_cen cen vdd 0 len cenl vdd 0 input_latch
+Xlatch_wen wen vdd 0 len wenl vdd 0 input_latch
+Xlatch_a0  a0  0   0 len al0  vdd 0 input_latch
+Xlatch_a1  a1  0   0 len al1  vdd 0 input_latch
+Xlatch_a2  a2  0   0 len al2  vdd 0 input_latch
+Xlatch_a3  a3  0   0 len al3  vdd 0 input_latch
 
 Xcontrol clk cenl wenl done pch_b re we wde sae len vdd 0 control
 

@@ -24,7 +24,8 @@ RAMP_NS = 0.1
 LEAD_NS = 0.3
 
 # One search: (figure, read, pin, from, to, hold). Pins: 1 address, 2 data,
-# 3 WEN, 4 CEN. An address of 1 is word 10 (1010) and 0 is word 5 (0101).
+# 3 WEN, 4 CEN, 5 TM, 6 T_D. An address of 1 is word 10 (1010) and 0 is
+# word 5 (0101).
 SEARCHES = {
     "address": [("write_setup_address_ns", 0, 1, 0, 1, 0),
                 ("write_hold_address_ns", 0, 1, 1, 0, 1),
@@ -37,11 +38,21 @@ SEARCHES = {
             ("read_setup_wen_ns", 1, 3, 0, 1, 0),
             ("read_hold_wen_ns", 1, 3, 1, 0, 1)],
     "cen": [("setup_cen_ns", 0, 4, 1, 0, 0),
-            ("hold_cen_ns", 0, 4, 0, 1, 1)],
+            ("hold_cen_ns", 0, 4, 0, 1, 1),
+            ("setup_tm_ns", 0, 5, 0, 1, 0),
+            ("hold_tm_ns", 0, 5, 1, 0, 1)],
+    "t_data": [("setup_t_data_ns", 0, 6, 1, 0, 0)],
 }
+TM_PIN = 5
+T_DATA_PIN = 6
 
-# Pin levels of the saved operating point, a write of 0 to word 10
-SAVED_LEVELS = {1: 1, 2: 0, 3: 0, 4: 0}
+# The access under test, a write of 0 to or a read of word 10. In the TM
+# and T_D searches the engine's outputs make it, and every pin is set
+# the other way, so that a TM edge moves every latch.
+WORDS = {0: 5, 1: 10}
+PIN_NAMES = {1: "address", 2: "data", 3: "wen", 4: "cen"}
+IDLE = {"address": 5, "data": 1, "wen": 1, "cen": 1}
+ENGINE_RESET = {"address": 0, "data": 0, "wen": 1, "cen": 1}
 
 # Row figures, each the worst of its searches
 WORST = {
@@ -51,6 +62,7 @@ WORST = {
     "wen": {"setup_wen_ns": ["write_setup_wen_ns", "read_setup_wen_ns"],
             "hold_wen_ns": ["write_hold_wen_ns", "read_hold_wen_ns"]},
     "cen": {},
+    "t_data": {},
 }
 
 ROWS = (5, 10)
@@ -60,9 +72,25 @@ LATCH_OUTPUTS = ["cenl", "wenl", "al0", "al1", "al2", "al3", "dl0"]
 
 LINES = ["clk"] + [f"wl{row}" for row in range(16)] + [f"rwl{row}" for row in range(16)]
 
-CIRCUIT = [f".include {ROOT}/spice/test_mux.spice",
-           f".include {ROOT}/benches/row_loads.spice",
+CIRCUIT = [f".include {ROOT}/benches/row_loads.spice",
            f".include {ROOT}/benches/setup_hold.spice"]
+
+# T_D straight from its source, or from the kit cell that drives it in the
+# engine's mapped netlist, with the other 15 data latches' engine inputs
+# and T_D's wire across the columns
+T_D_DRIVER = "sky130_fd_sc_hd__buf_4"
+T_D_DIRECT = ["Rt_d t_d_s t_d 50"]
+T_D_LOADED = [
+    "Rt_d t_d_s t_d_in 50",
+    f"Xt_d_driver t_d_in 0 0 vdd vdd t_d {T_D_DRIVER}",
+    "XT_D_GATE_N 0   t_d 0   0   sky130_fd_pr__nfet_01v8 w=12.60 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78",
+    "XT_D_GATE_P vdd t_d vdd vdd sky130_fd_pr__pfet_01v8 w=37.80 l=0.18 ad=10.96 as=10.96 pd=76.18 ps=76.18",
+    "Cwire_t_d t_d 0 10.20f",
+]
+
+
+def circuit(group):
+    return CIRCUIT + (T_D_LOADED if group == "t_data" else T_D_DIRECT)
 
 
 class BenchError(Exception):
@@ -115,22 +143,42 @@ def check_start(env):
 # ---------------------------------------------------------------
 # Preset of each search's start levels
 # ---------------------------------------------------------------
-def levels(search, end):
-    """Level of each pin group at the start or the end of a search. Pins
-    that do not move hold the write of 0 to word 10, or the read of it."""
+def sources(levels, prefix, data):
+    """Level of each source of one side, pins or engine, by bit."""
+    volts = {f"{prefix}a{bit}": (levels["address"] >> bit) & 1 for bit in range(4)}
+    volts.update({f"{prefix}{data}": levels["data"], f"{prefix}wen": levels["wen"],
+                  f"{prefix}cen": levels["cen"]})
+    return volts
+
+
+def side_volts(pins, engine, tm):
+    volts = sources(pins, "v", "d0")
+    volts.update(sources(engine, "vt_", "d"))
+    volts["vtm"] = tm
+    return volts
+
+
+def saved_volts():
+    """Sources of the saved operating point, a write of 0 to word 10 from
+    the pins."""
+    return side_volts({"address": 10, "data": 0, "wen": 0, "cen": 0}, ENGINE_RESET, 0)
+
+
+def pin_volts(search, end):
+    """Level of every source at the start or the end of a search. Sources
+    that do not move hold the write of 0 to word 10, or the read of it.
+    Word 10 is 1010 and word 5 is 0101, so every address bit moves with
+    the word."""
     _, reading, pin, start_level, end_level, _ = search
-    values = dict(SAVED_LEVELS)
-    values[3] = reading
-    values[pin] = end_level if end else start_level
-    return values
-
-
-def pin_volts(values):
-    """Volts of every pin source for a set of levels. Word 10 is 1010 and
-    word 5 is 0101, so every address pin moves with the word."""
-    word = values[1]
-    return {"va0": 1 - word, "va1": word, "va2": 1 - word, "va3": word,
-            "vd0": values[2], "vwen": values[3], "vcen": values[4]}
+    moved = end_level if end else start_level
+    access = {"address": 10, "data": 0, "wen": reading, "cen": 0}
+    if pin == TM_PIN:
+        return side_volts(IDLE, access, moved)
+    if pin == T_DATA_PIN:
+        return side_volts(IDLE, dict(access, data=moved), 1)
+    name = PIN_NAMES[pin]
+    access[name] = WORDS[moved] if name == "address" else moved
+    return side_volts(access, ENGINE_RESET, 0)
 
 
 def level(bit):
@@ -161,9 +209,9 @@ def preset_deck(group):
              "let pair = 0",
              "let apart = 0",
              "let line_peak = 0"]
-    base = pin_volts(SAVED_LEVELS)
+    base = saved_volts()
     for search in SEARCHES[group]:
-        volts = pin_volts(levels(search, False))
+        volts = pin_volts(search, False)
         lines += ["", f"* {name_of(search)}"]
         for source, bit in volts.items():
             lines.append(f"alter @{source}[pwl] = [ 0 {level(base[source])} {PRESET_NS}n {level(base[source])} "
@@ -209,8 +257,8 @@ end
 # ---------------------------------------------------------------
 def search_deck(search):
     _, reading, pin, _, _, hold = search
-    start = pin_volts(levels(search, False))
-    end = pin_volts(levels(search, True))
+    start = pin_volts(search, False)
+    end = pin_volts(search, True)
     moving = [source for source in start if start[source] != end[source]]
     lines = [RULE, "* Start state of this search, saved by the preset run", RULE,
              f".include preset_{name_of(search)}.ic", "",
@@ -375,17 +423,17 @@ def main():
     env = environment()
 
     # One operating point a run, the start of every preset
-    run_deck(env, "start", ["Operating point of the setup and hold searches"] + CIRCUIT + start_deck(), [])
+    run_deck(env, "start", ["Operating point of the setup and hold searches"] + circuit(group) + start_deck(), [])
     print(f"start_cells = {check_start(env)}")
 
     # Each search's start levels once, then its trials from that state
     searches = SEARCHES[group]
-    run_deck(env, f"preset_{group}", [f"Start levels of the {group} searches"] + CIRCUIT + preset_deck(group),
+    run_deck(env, f"preset_{group}", [f"Start levels of the {group} searches"] + circuit(group) + preset_deck(group),
              [f"{name_of(search)}_preset_pairs" for search in searches])
     values = {}
     for search in searches:
         values.update(run_deck(env, f"search_{name_of(search)}",
-                               [f"Setup and hold search: {name_of(search)}"] + CIRCUIT + search_deck(search),
+                               [f"Setup and hold search: {name_of(search)}"] + circuit(group) + search_deck(search),
                                [search[0]]))
 
     names = [search[0] for search in searches]

@@ -36,6 +36,26 @@ Ra3 a3_s a3 50
 Vd0 d0_s 0 PWL(0 0 30n 0)
 Rd0 d0_s d0 50
 
+* TM low and the engine's outputs at their reset levels, unless a search
+* moves them. T_D's drive is set by the search.
+Vtm tm_s 0 PWL(0 0 30n 0)
+Rtm tm_s tm 50
+Vt_cen t_cen_s 0 PWL(0 {vdd} 30n {vdd})
+Rt_cen t_cen_s t_cen 50
+Vt_wen t_wen_s 0 PWL(0 {vdd} 30n {vdd})
+Rt_wen t_wen_s t_wen 50
+
+Vt_a0 t_a0_s 0 PWL(0 0 30n 0)
+Rt_a0 t_a0_s t_a0 50
+Vt_a1 t_a1_s 0 PWL(0 0 30n 0)
+Rt_a1 t_a1_s t_a1 50
+Vt_a2 t_a2_s 0 PWL(0 0 30n 0)
+Rt_a2 t_a2_s t_a2 50
+Vt_a3 t_a3_s 0 PWL(0 0 30n 0)
+Rt_a3 t_a3_s t_a3 50
+
+Vt_d t_d_s 0 PWL(0 0 30n 0)
+
 * No replica column, so a read lasts until CLK falls
 Vdone done_s 0 0
 Rdone done_s done 50
@@ -43,23 +63,15 @@ Rdone done_s done 50
 * ---------------------------------------------------------------
 * Periphery under test
 * ---------------------------------------------------------------
-* Test mux of the wrapper with TM low, its engine side at reset levels.
-* CLK reaches the control through the mux's clock leg.
-Xmux 0 clk cen wen a0 a1 a2 a3 d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ clk_core cen_core wen_core a0_core a1_core a2_core a3_core d0_core d1_core d2_core d3_core
-+ d4_core d5_core d6_core d7_core d8_core d9_core d10_core d11_core d12_core d13_core
-+ d14_core d15_core vdd 0 test_mux
+Xlatch_cen cen t_cen tm len cenl vdd 0 input_latch
+Xlatch_wen wen t_wen tm len wenl vdd 0 input_latch
+Xlatch_a0  a0  t_a0  tm len al0  vdd 0 input_latch
+Xlatch_a1  a1  t_a1  tm len al1  vdd 0 input_latch
+Xlatch_a2  a2  t_a2  tm len al2  vdd 0 input_latch
+Xlatch_a3  a3  t_a3  tm len al3  vdd 0 input_latch
+Xlatch_d0  d0  t_d   tm len dl0  vdd 0 input_latch
 
-Xlatch_cen cen_core len cenl vdd 0 input_latch
-Xlatch_wen wen_core len wenl vdd 0 input_latch
-Xlatch_a0  a0_core  len al0  vdd 0 input_latch
-Xlatch_a1  a1_core  len al1  vdd 0 input_latch
-Xlatch_a2  a2_core  len al2  vdd 0 input_latch
-Xlatch_a3  a3_core  len al3  vdd 0 input_latch
-Xlatch_d0  d0_core  len dl0  vdd 0 input_latch
-
-Xcontrol clk_core cenl wenl done pch_b re we wde sae len vdd 0 control
+Xcontrol clk cenl wenl done pch_b re we wde sae len vdd 0 control
 
 Xdecoder al0 al1 al2 al3 we re
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -145,6 +157,12 @@ XWDE_GATE_P vdd wde vdd vdd sky130_fd_pr__pfet_01v8 w=25.20 l=0.15 ad=7.31 as=7.
 * The other 15 data latches as their clock gates
 XLEN_GATE_N 0   len 0   0   sky130_fd_pr__nfet_01v8 w=12.60 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 XLEN_GATE_P vdd len vdd vdd sky130_fd_pr__pfet_01v8 w=37.80 l=0.15 ad=10.96 as=10.96 pd=76.18 ps=76.18
+
+* The other 15 data latches as their select gates, and TM's wire across
+* all 22 latches
+XTM_GATE_N 0   tm 0   0   sky130_fd_pr__nfet_01v8 w=18.90 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38
+XTM_GATE_P vdd tm vdd vdd sky130_fd_pr__pfet_01v8 w=57.96 l=0.15 ad=16.81 as=16.81 pd=116.50 ps=116.50
+Cwire_tm tm 0 13.20f
 
 * Data latch output
 Cwire_dl0 dl0 0 3.00f

@@ -28,6 +28,8 @@ WIRE_UM = {
     "DONE": (BITS + 1) * COLUMN_PITCH_UM,
     "CENL": 10.0,
     "WENL": 10.0,
+    "TM": (2 + ADDRESS_BITS + BITS) * COLUMN_PITCH_UM,
+    "T_D": (BITS + 1) * COLUMN_PITCH_UM,
 }
 for bit in range(ADDRESS_BITS):
     WIRE_UM[f"AL{bit}"] = 20.0
@@ -41,6 +43,7 @@ def names(prefix, count):
 
 def netlist():
     pins = " ".join(["CLK CEN WEN", names("A", ADDRESS_BITS), names("D", BITS),
+                     "TM T_CEN T_WEN", names("T_A", ADDRESS_BITS), "T_D",
                      names("Q", BITS), "VDD VDDA VSS"])
     lines = [
         "* ---------------------------------------------------------------",
@@ -48,12 +51,12 @@ def netlist():
         "* ---------------------------------------------------------------",
         f".subckt ninecell_core {pins}",
         "",
-        "* Input latches",
-        "Xlatch_cen CEN LEN CENL VDD VSS input_latch",
-        "Xlatch_wen WEN LEN WENL VDD VSS input_latch",
+        "* Input latches, TM high selects the engine",
+        "Xlatch_cen CEN T_CEN TM LEN CENL VDD VSS input_latch",
+        "Xlatch_wen WEN T_WEN TM LEN WENL VDD VSS input_latch",
     ]
-    lines += [f"Xlatch_a{bit} A{bit} LEN AL{bit} VDD VSS input_latch" for bit in range(ADDRESS_BITS)]
-    lines += [f"Xlatch_d{bit} D{bit} LEN DL{bit} VDD VSS input_latch" for bit in range(BITS)]
+    lines += [f"Xlatch_a{bit} A{bit} T_A{bit} TM LEN AL{bit} VDD VSS input_latch" for bit in range(ADDRESS_BITS)]
+    lines += [f"Xlatch_d{bit} D{bit} T_D TM LEN DL{bit} VDD VSS input_latch" for bit in range(BITS)]
 
     lines += [
         "",

@@ -1,17 +1,46 @@
 * ---------------------------------------------------------------
-* input_latch.spice: static latch, transparent while CLK is low
+* input_latch.spice: latch with test select, open while CLK is low
 * ---------------------------------------------------------------
-.subckt input_latch D CLK Q VDD VSS
+.subckt input_latch D T TM CLK Q VDD VSS
 
 * Local clock complement
 XCK_P  CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L for standby at no extra LEN load; opening the latch is not timed
 XCK_N  CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; drives two gates
 
-* Input stage, on while CLK is low
-XIN_P1 IN_P D    VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of two; L = 0.18 for standby, W keeps the slow-corner drive for setup
-XIN_P2 X    CLK  IN_P VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as its stack partner
-XIN_N2 X    CLKB IN_N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfets
-XIN_N1 IN_N D    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfets
+* Local select complement
+* TM is static, so each latch makes its own complement rather than taking
+* a second select line across the column stacks. Off in normal use, the
+* nfet leaks a few picoamps.
+XTM_P  TMB  TM  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; L = 0.18 for standby in test mode
+XTM_N  TMB  TM  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; drives two select gates
+
+* ---------------------------------------------------------------
+* Input stages, on while CLK is low
+* ---------------------------------------------------------------
+* The pin and the engine each reach gates only, so no pin is ever joined
+* to another or to its T net, even with TM's complement at 0 when the
+* supply is off. Both stages share the clocked pair next to X, so LEN
+* sees one latch load.
+
+* Clocked pair
+XCKI_P X    CLK  UP   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ next to X, so closing cuts X at once; LEN load as before the select
+XCKI_N X    CLKB DN   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
+
+* Pin stage, selected by TM low
+XPS_P  PIN_P TM   VDD   VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ static select at the rail, wide so that the third device costs little of the setup
+XPD_P  UP    D    PIN_P VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ L = 0.18 for standby, W keeps the slow-corner drive for setup
+XPD_N  DN    D    PIN_N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfets
+XPS_N  PIN_N TMB  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ static select at the rail, twice the data device
+
+* Engine stage, selected by TM high
+XTS_P  ENG_P TMB  VDD   VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ off in normal use with the full swing across it when T and X are low, so L = 0.18
+XTD_P  UP    T    ENG_P VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as the pin's, so the engine meets the same setup
+XTD_N  DN    T    ENG_N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the pin's
+XTS_N  ENG_N TM   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the data device
+
+* ---------------------------------------------------------------
+* Output and hold
+* ---------------------------------------------------------------
 
 * Forward inverter, drives the output
 XQ_P   Q X VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ about 30 fF of predecode or driver gates; L = 0.18 as for the input
