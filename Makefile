@@ -15,9 +15,9 @@ GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp \
              benches/leakage.sp
 
-# Engine and test mux through Yosys and OpenROAD
-FLOW_WORK   := build/flow
-MUX_NETLIST := $(FLOW_WORK)/results/sky130hd/ninecell_test/base/1_2_yosys.v
+# Engine through Yosys and OpenROAD
+FLOW_WORK      := build/flow
+ENGINE_NETLIST := $(FLOW_WORK)/results/sky130hd/march_cm/base/6_final.v
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -71,7 +71,7 @@ benches/leakage.sp: benches/leakage_deck.py | venv
 
 netlists: $(GENERATED)
 
-# Synthesis alone, for the mapped test mux
+# Synthesis alone
 synth: venv
 	$(PYTHON) flow/flow.py --synth --work $(FLOW_WORK)
 
@@ -95,9 +95,9 @@ fresh: venv
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/replica_column.py
 	$(PYTHON) benches/leakage_deck.py
-	$(MAKE) synth
-	$(PYTHON) flow/test_mux_spice.py $(MUX_NETLIST)
-	git diff --exit-code -- $(GENERATED)
+	$(MAKE) flow
+	$(PYTHON) flow/engine_spice.py $(ENGINE_NETLIST)
+	git diff --exit-code -- $(GENERATED) spice/march_cm_mapped.spice
 
 # Tests
 test: venv
@@ -122,11 +122,13 @@ function: netlists
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Transistor-level March C- at typical, recorded in runs/
+# Transistor-level March C- at typical, run by the engine with TM high,
+# recorded in runs/
 march-tt: netlists
 	mkdir -p runs
 	signoff sim $(CONFIG) march_cm --corner tt --out build/march-tt 2>&1 | tee runs/march_cm_tt.log
-	grep -E '^(bits_read|reads_sensed|failures) = ' build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
+	grep -E '^(reads_sensed|bits_read|failures|bist_done|bist_pass|bist_fail_addr|march_ok) = ' \
+	    build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
 
 # Shortest benches at the crossings of the ranges, recorded in runs/
 crossings: netlists layout

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------
-# flow.py: ninecell_test through Yosys and OpenROAD
+# flow.py: march_cm through Yosys and OpenROAD
 # ---------------------------------------------------------------
 import argparse
 import os
@@ -9,16 +9,15 @@ import subprocess
 import sys
 import time
 
-import test_mux_spice
+import engine_spice
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 LIBERTY_DIR = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/lib")
-STAGE = "sky130hd/ninecell_test/base"
+STAGE = "sky130hd/march_cm/base"
 CORNERS = {"setup": "sky130_fd_sc_hd__ss_n40C_1v35.lib",
            "hold":  "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
-SLOW_CELLS = re.compile(r"sky130_fd_sc_hd__(mux|a[234]|o[234])")
 
 
 def fail(message):
@@ -29,12 +28,11 @@ def folders(work):
     return {kind: os.path.join(work, kind, STAGE) for kind in ("results", "logs", "reports")}
 
 
-def orfs(work, targets, log, environment=None):
+def orfs(work, targets, log):
     command = ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={HERE}/config.mk", f"WORK_HOME={work}"]
     command += targets
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
-                                env={**os.environ, **(environment or {})})
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode:
         fail(f"make {' '.join(targets)} failed, see {log}")
 
@@ -51,37 +49,14 @@ def synthesise(work):
     return netlist
 
 
-def check_mux(cells):
-    slow = sorted({cell["master"] for cell in cells if SLOW_CELLS.match(cell["master"])})
-    if slow:
-        fail(f"the test mux was mapped to {', '.join(slow)}")
-    masters = {}
-    for cell in cells:
-        masters[cell["master"]] = masters.get(cell["master"], 0) + 1
-    print("flow: test mux of " + ", ".join(f"{count} {master}" for master, count in sorted(masters.items())))
-
-
 def routed_cells(work):
     netlist = os.path.join(folders(work)["results"], "6_final.v")
     if not os.path.exists(netlist):
         fail(f"{netlist} is missing")
-    return {cell["name"]: cell for cell in test_mux_spice.read_netlist(netlist)}
-
-
-def compare_mux(cells, routed):
-    for cell in cells:
-        kept = routed.get(cell["name"])
-        if kept is None or kept["master"] != cell["master"] or kept["pins"] != cell["pins"]:
-            fail(f"mux cell {cell['name']} ({cell['master']}) changed in place and route")
-    print(f"flow: the {len(cells)} mux cells of the routed netlist equal the synthesised ones")
-
-    # The mux deck carries the clock tree's root buffer as the leg's load
-    outputs = test_mux_spice.liberty_cells({cell["master"] for cell in routed.values()})
-    loads = [cell["master"] for cell in routed.values()
-             if any(net == "CLK_CORE" and pin not in outputs[cell["master"]]["outputs"]
-                    for pin, net in cell["pins"].items())]
-    if loads != [test_mux_spice.CLOCK_ROOT]:
-        fail(f"CLK_CORE drives {', '.join(loads) or 'no cell'}, where the mux deck has one {test_mux_spice.CLOCK_ROOT}")
+    try:
+        return engine_spice.read_netlist(netlist)
+    except engine_spice.NetlistError as error:
+        fail(str(error))
 
 
 def timing(work, check):
@@ -89,7 +64,7 @@ def timing(work, check):
     environment = {**os.environ,
                    "RESULTS_DIR": folders(work)["results"],
                    "TIMING_LIBERTY": os.path.join(LIBERTY_DIR, CORNERS[check]),
-                   "TIMING_SDC": os.path.join(HERE, "ninecell_test.sdc"),
+                   "TIMING_SDC": os.path.join(HERE, "march_cm.sdc"),
                    "TIMING_CHECK": check}
     with open(log, "w") as handle:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(HERE, "timing.tcl")],
@@ -128,7 +103,7 @@ def area(work):
 # Main
 # ---------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description="Synthesise, place, route and time ninecell_test")
+    parser = argparse.ArgumentParser(description="Synthesise, place, route and time march_cm")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build/flow")))
     parser.add_argument("--synth", action="store_true", help="stop after synthesis")
     args = parser.parse_args()
@@ -136,18 +111,11 @@ def main():
     os.makedirs(work, exist_ok=True)
     start = time.time()
 
-    netlist = synthesise(work)
-    cells, _, _ = test_mux_spice.mux_cells(netlist)
-    check_mux(cells)
+    synthesise(work)
     if args.synth:
         return
-
-    mux_list = os.path.join(work, "mux_cells.txt")
-    with open(mux_list, "w") as handle:
-        handle.write("".join(cell["name"] + "\n" for cell in cells))
-    orfs(work, ["finish"], os.path.join(work, "flow.log"), {"MUX_CELLS_FILE": mux_list})
+    orfs(work, ["finish"], os.path.join(work, "flow.log"))
     routed = routed_cells(work)
-    compare_mux(cells, routed)
 
     setup = timing(work, "setup")
     hold = timing(work, "hold")

@@ -15,7 +15,7 @@ set check $::env(TIMING_CHECK)
 set delay [expr { $check eq "setup" ? "max" : "min" }]
 report_checks -path_delay $delay -group_path_count 5 -format full_clock_expanded \
   -fields {slew cap fanout} -digits 3
-report_checks -path_delay $delay -to [get_ports {CEN_CORE WEN_CORE A_CORE[*] D_CORE[*]}] \
+report_checks -path_delay $delay -to [get_ports {T_CEN T_WEN T_A[*] T_D}] \
   -format full_clock_expanded -fields {slew cap} -digits 3
 
 # Figure
