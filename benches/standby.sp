@@ -1,46 +1,56 @@
-Standby current of the whole core
+Standby current of the macro
 * ---------------------------------------------------------------
 * standby.sp: macro standby current, CLK stopped low and high
 * ---------------------------------------------------------------
 .include spice/array.spice
 .include spice/ninecell_core.spice
+.include spice/march_cm_mapped.spice
 
 * Supplies
-Vvdd  vdd  0 {vdd}
-Vvdda vdda 0 {vdd}
+* The engine shares VDD with the core through an ammeter.
+Vvdd    vdd        0          {vdd}
+Vvdda   vdda       0          {vdd}
+Vengine vdd        vdd_engine 0
 
 * Clock stopped low, then high from 20 ns
 Vclk  clk_source  0 pwl(0 0 19.95n 0 20.05n {vdd})
 Rclk  clk_source  clk  50
 
-* Disabled, address 5, data 5555
+* Pins
+* CEN is high as standby requires, which is also T_CEN's parked level.
+* WEN, A and D take the opposite of the engine's parked outputs (T_WEN
+* high, T_A 0, T_D low), so that each latch's idle input stage holds the
+* other level. TM is low and the engine is held in reset.
 Vhigh high_source 0 pwl(0 {vdd})
 Vlow  low_source  0 pwl(0 0)
-Rcen  high_source cen 50
-Rwen  high_source wen 50
-Ra0   high_source a0  50
-Ra1   low_source  a1  50
-Ra2   high_source a2  50
-Ra3   low_source  a3  50
-Rd0   high_source d0  50
-Rd1   low_source  d1  50
-Rd2   high_source d2  50
-Rd3   low_source  d3  50
-Rd4   high_source d4  50
-Rd5   low_source  d5  50
-Rd6   high_source d6  50
-Rd7   low_source  d7  50
-Rd8   high_source d8  50
-Rd9   low_source  d9  50
-Rd10  high_source d10 50
-Rd11  low_source  d11 50
-Rd12  high_source d12 50
-Rd13  low_source  d13 50
-Rd14  high_source d14 50
-Rd15  low_source  d15 50
+Rcen  high_source cen   50
+Rwen  low_source  wen   50
+Rtm   low_source  tm    50
+Rrst  low_source  rst_n 50
+Ra0   high_source a0   50
+Ra1   high_source a1   50
+Ra2   high_source a2   50
+Ra3   high_source a3   50
+Rd0   high_source d0   50
+Rd1   high_source d1   50
+Rd2   high_source d2   50
+Rd3   high_source d3   50
+Rd4   high_source d4   50
+Rd5   high_source d5   50
+Rd6   high_source d6   50
+Rd7   high_source d7   50
+Rd8   high_source d8   50
+Rd9   high_source d9   50
+Rd10  high_source d10  50
+Rd11  high_source d11  50
+Rd12  high_source d12  50
+Rd13  high_source d13  50
+Rd14  high_source d14  50
+Rd15  high_source d15  50
 
 * Core and output loads
 Xcore clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ tm t_cen t_wen t_a0 t_a1 t_a2 t_a3 t_d
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda 0 ninecell_core
 Cload_q0  q0  0 10f
 Cload_q1  q1  0 10f
@@ -58,6 +68,17 @@ Cload_q12 q12 0 10f
 Cload_q13 q13 0 10f
 Cload_q14 q14 0 10f
 Cload_q15 q15 0 10f
+
+* Engine and status loads
+Xengine clk rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ t_cen t_wen t_a0 t_a1 t_a2 t_a3 t_d bist_done bist_pass
++ bist_fail_addr0 bist_fail_addr1 bist_fail_addr2 bist_fail_addr3 vdd_engine 0 march_cm_mapped
+Cload_bist_done       bist_done       0 10f
+Cload_bist_pass       bist_pass       0 10f
+Cload_bist_fail_addr0 bist_fail_addr0 0 10f
+Cload_bist_fail_addr1 bist_fail_addr1 0 10f
+Cload_bist_fail_addr2 bist_fail_addr2 0 10f
+Cload_bist_fail_addr3 bist_fail_addr3 0 10f
 
 * Every cell holds 0, output stages alternate
 * A stored 0 turns on the read pull-down, so each read port leaks
@@ -84,8 +105,11 @@ Cload_q15 q15 0 10f
 .csparam vdd_c = {vdd}
 
 .control
-* Supplies and the storage pairs checked below
-save i(vvdd) i(vvdda)
+* Supplies, pin sources, the engine's outputs and the storage pairs
+* checked below
+save i(vvdd) i(vvdda) i(vengine) i(vclk) i(vhigh) i(vlow)
+save t_cen t_wen t_a0 t_a1 t_a2 t_a3 t_d bist_done bist_pass
+save bist_fail_addr0 bist_fail_addr1 bist_fail_addr2 bist_fail_addr3
 let row = 0
 while row < 16
   let column = 0
@@ -144,16 +168,56 @@ if pairs_apart lt 544
   quit 1
 end
 
+* Engine held in reset at the start and at the end
+* Every output must sit within 10% of its reset level. A missing node
+* counts as not parked, so the run stops unless all 26 readings count.
+let engine_parked = 0
+foreach check_time 2n 39.9n
+  foreach output t_cen t_wen
+    let level = 0
+    meas tran level find v($output) at=$check_time
+    let engine_parked = engine_parked + (level gt 0.9*vdd_c)
+  end
+  foreach output t_a0 t_a1 t_a2 t_a3 t_d bist_done bist_pass bist_fail_addr0 bist_fail_addr1 bist_fail_addr2 bist_fail_addr3
+    let level = vdd_c
+    meas tran level find v($output) at=$check_time
+    let engine_parked = engine_parked + (level lt 0.1*vdd_c)
+  end
+end
+echo "engine_parked = $&engine_parked"
+if engine_parked lt 26
+  echo "Error: engine outputs at their reset level $&engine_parked of 26"
+  quit 1
+end
+
 * Supply current, late in each phase
 let supply = i(vvdd) + i(vvdda)
 meas tran low_current  avg supply from=12n to=19.5n
 meas tran high_current avg supply from=32n to=39.5n
 meas tran array_current avg i(vvdda) from=12n to=19.5n
+meas tran engine_low   avg i(vengine) from=12n to=19.5n
+meas tran engine_high  avg i(vengine) from=32n to=39.5n
 let standby_ua = -low_current * 1e6
 let standby_clk_high_ua = -high_current * 1e6
 let array_ua = -array_current * 1e6
+let engine_ua = engine_low * 1e6
+let engine_clk_high_ua = engine_high * 1e6
 echo "standby_ua = $&standby_ua"
 echo "standby_clk_high_ua = $&standby_clk_high_ua"
 echo "array_ua = $&array_ua"
+echo "engine_ua = $&engine_ua"
+echo "engine_clk_high_ua = $&engine_clk_high_ua"
+
+* Current drawn from the pins, each source's share counted whatever its sign
+meas tran clk_low   avg i(vclk)  from=12n to=19.5n
+meas tran high_low  avg i(vhigh) from=12n to=19.5n
+meas tran low_low   avg i(vlow)  from=12n to=19.5n
+meas tran clk_high  avg i(vclk)  from=32n to=39.5n
+meas tran high_high avg i(vhigh) from=32n to=39.5n
+meas tran low_high  avg i(vlow)  from=32n to=39.5n
+let pins_ua = (abs(clk_low) + abs(high_low) + abs(low_low)) * 1e6
+let pins_clk_high_ua = (abs(clk_high) + abs(high_high) + abs(low_high)) * 1e6
+echo "pins_ua = $&pins_ua"
+echo "pins_clk_high_ua = $&pins_clk_high_ua"
 .endc
 .end
