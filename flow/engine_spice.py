@@ -136,6 +136,14 @@ def group(instance, cells):
 
 
 def rows(instances, cells, ports):
+    """Instance lines, in columns among the instances of one cell."""
+    lines = []
+    for master in sorted({instance["master"] for instance in instances}):
+        lines += master_rows([i for i in instances if i["master"] == master], cells, ports)
+    return lines
+
+
+def master_rows(instances, cells, ports):
     table = []
     for instance in instances:
         connections = []
@@ -149,10 +157,8 @@ def rows(instances, cells, ports):
             else:
                 raise NetlistError(f"input {port} of {instance['name']} is not connected")
         table.append([instance_name(instance["name"])] + connections + [instance["master"]])
-    width = max(len(row) for row in table)
-    table = [row[:-1] + [""] * (width - len(row)) + row[-1:] for row in table]
-    columns = [max(len(row[i]) for row in table) for i in range(width)]
-    return [" ".join(row[i].ljust(columns[i]) for i in range(width)).rstrip() for row in table]
+    columns = [max(len(row[i]) for row in table) for i in range(len(table[0]))]
+    return [" ".join(word.ljust(width) for word, width in zip(row, columns)).rstrip() for row in table]
 
 
 def wrap(words, first):
