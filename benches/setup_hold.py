@@ -83,8 +83,8 @@ T_D_DIRECT = ["Rt_d t_d_s t_d 50"]
 T_D_LOADED = [
     "Rt_d t_d_s t_d_in 50",
     f"Xt_d_driver t_d_in 0 0 vdd vdd t_d {T_D_DRIVER}",
-    "XT_D_GATE_N 0   t_d 0   0   sky130_fd_pr__nfet_01v8 w=12.60 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78",
-    "XT_D_GATE_P vdd t_d vdd vdd sky130_fd_pr__pfet_01v8 w=37.80 l=0.18 ad=10.96 as=10.96 pd=76.18 ps=76.18",
+    "XT_D_GATE_N 0   t_d 0   0   sky130_fd_pr__nfet_01v8 w=18.90 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38",
+    "XT_D_GATE_P vdd t_d vdd vdd sky130_fd_pr__pfet_01v8 w=100.80 l=0.15 ad=29.23 as=29.23 pd=202.18 ps=202.18",
     "Cwire_t_d t_d 0 10.20f",
 ]
 

@@ -160,8 +160,8 @@ XLEN_GATE_P vdd len vdd vdd sky130_fd_pr__pfet_01v8 w=37.80 l=0.15 ad=10.96 as=1
 
 * The other 15 data latches as their select gates, and TM's wire across
 * all 22 latches
-XTM_GATE_N 0   tm 0   0   sky130_fd_pr__nfet_01v8 w=18.90 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38
-XTM_GATE_P vdd tm vdd vdd sky130_fd_pr__pfet_01v8 w=57.96 l=0.15 ad=16.81 as=16.81 pd=116.50 ps=116.50
+XTM_GATE_N 0   tm 0   0   sky130_fd_pr__nfet_01v8 w=56.70 l=0.15 ad=16.44 as=16.44 pd=113.98 ps=113.98
+XTM_GATE_P vdd tm vdd vdd sky130_fd_pr__pfet_01v8 w=157.56 l=0.15 ad=45.69 as=45.69 pd=315.70 ps=315.70
 Cwire_tm tm 0 13.20f
 
 * Data latch output

@@ -225,11 +225,11 @@ RESET_RELEASE_NS = FIRST_RISE_NS + PERIOD_NS / 4
 
 
 def engine_outputs():
-    return (["bist_done", "bist_pass"] + [f"bist_fail_addr{bit}" for bit in range(ADDRESS_BITS)])
+    return ["bist_done", "bist_pass"] + [f"bist_fail_addr{bit}" for bit in range(ADDRESS_BITS)]
 
 
-def test_header(title, banner, cycles, bypass=False):
-    lines = preamble(title, banner, ramp=True, bypass=bypass, includes=["spice/march_cm_mapped.spice"])
+def test_header(title, banner, cycles):
+    lines = preamble(title, banner, ramp=True, bypass=False, includes=["spice/march_cm_mapped.spice"])
     lines += ["", "* Clock and RST_N through 50 ohm",
               *clock_lines(cycles),
               f"Vrst_n rst_n_source 0 pwl(0 0 {RESET_RELEASE_NS:.3f}n 0 "
