@@ -76,8 +76,9 @@ CIRCUIT = [f".include {ROOT}/benches/row_loads.spice",
            f".include {ROOT}/benches/setup_hold.spice"]
 
 # T_D straight from its source, or from the kit cell that drives it in the
-# engine's mapped netlist, with the other 15 data latches' engine inputs
-# and T_D's wire across the columns
+# engine's mapped netlist, with the other 15 data latches' engine inputs,
+# T_D's wire across the columns and up to 100 um of route from the engine,
+# about 140 fF in all at ss
 T_D_DRIVER = "sky130_fd_sc_hd__buf_4"
 T_D_DIRECT = ["Rt_d t_d_s t_d 50"]
 T_D_LOADED = [
@@ -86,6 +87,7 @@ T_D_LOADED = [
     "XT_D_GATE_N 0   t_d 0   0   sky130_fd_pr__nfet_01v8 w=18.90 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38",
     "XT_D_GATE_P vdd t_d vdd vdd sky130_fd_pr__pfet_01v8 w=100.80 l=0.15 ad=29.23 as=29.23 pd=202.18 ps=202.18",
     "Cwire_t_d t_d 0 10.20f",
+    "Croute_t_d t_d 0 15.00f",
 ]
 
 
