@@ -257,37 +257,61 @@ end
 # ---------------------------------------------------------------
 # Search
 # ---------------------------------------------------------------
+def driver_lines(search):
+    """For the T_D search, the delay of T_D's driver in the reference run,
+    so that the setup is also given at the core's T_D pin."""
+    _, _, pin, start_level, end_level, _ = search
+    if pin != T_DATA_PIN:
+        return [], []
+    edge = "fall" if end_level < start_level else "rise"
+    measure = [f"    meas tran driver_delay trig v(t_d_in) val=$&half {edge}=1 targ v(t_d) val=$&half {edge}=1",
+               "    let driver = driver_delay"]
+    report = ["if driver le 0",
+              "  echo \"Error: no delay of T_D's driver in the reference run\"",
+              "  quit 1",
+              "end",
+              "let driver_ns = 1e9 * driver",
+              "let pin_result = result - driver_ns",
+              "echo \"t_d_driver_ns = $&driver_ns\"",
+              f"echo \"{search[0].removesuffix('_ns')}_pin_ns = $&pin_result\""]
+    return measure, report
+
+
 def search_deck(search):
     _, reading, pin, _, _, hold = search
     start = pin_volts(search, False)
     end = pin_volts(search, True)
     moving = [source for source in start if start[source] != end[source]]
+    measure, report = driver_lines(search)
+    saves = LINES + ["q5_0", "q10_0"] + (["t_d_in", "t_d"] if measure else [])
     lines = [RULE, "* Start state of this search, saved by the preset run", RULE,
              f".include preset_{name_of(search)}.ic", "",
              ".control",
-             "save " + " ".join(LINES + ["q5_0", "q10_0"]),
-             "",
-             "let low = 0.1 * vdd_c",
-             "let half = 0.5 * vdd_c",
-             "let high = 0.9 * vdd_c",
-             f"let edge = {EDGE_NS}e-9",
-             f"let lead = {LEAD_NS}e-9",
-             f"let stop = {STOP_NS}e-9",
-             f"let steps = {STEPS}",
-             "let pushout = 50e-12",
-             f"let reading = {reading}",
-             f"let good = {-2.5 + 5 * hold}e-9",
-             f"let bad = {1.5 - 3 * hold}e-9",
-             ""]
+             "save " + " ".join(saves)]
+    if measure:
+        lines.append("let driver = 0")
+    lines += ["",
+              "let low = 0.1 * vdd_c",
+              "let half = 0.5 * vdd_c",
+              "let high = 0.9 * vdd_c",
+              f"let edge = {EDGE_NS}e-9",
+              f"let lead = {LEAD_NS}e-9",
+              f"let stop = {STOP_NS}e-9",
+              f"let steps = {STEPS}",
+              "let pushout = 50e-12",
+              f"let reading = {reading}",
+              f"let good = {-2.5 + 5 * hold}e-9",
+              f"let bad = {1.5 - 3 * hold}e-9",
+              ""]
     lines += ["* Pins that do not move keep their start level past the end of the run"]
     lines += [held(source, start[source]) for source in start if source not in moving]
     moves = [f"  alter @{source}[pwl] = [ 0 {level(start[source])} $&t_pin {level(start[source])} "
              f"$&t_ramp {level(end[source])} 30e-9 {level(end[source])} ]" for source in moving]
     lines += SEARCH_LOOP.format(max_step=MAX_STEP_PS, step=STEP_PS, ramp=RAMP_NS,
-                                moves="\n".join(moves)).splitlines()
+                                moves="\n".join(moves), reference="\n".join(measure)).splitlines()
     lines += [f"let result = {2 * hold - 1}e9 * good",
-              f"echo \"{search[0]} = $&result\"",
-              ".endc", ".end"]
+              f"echo \"{search[0]} = $&result\""]
+    lines += report + [".endc", ".end"]
     return lines
 
 
@@ -373,6 +397,7 @@ while run < steps + 2
   end
   if run = 0
     let t_reference = t_selected
+{reference}
   end
 
   let q_word5 = v(q5_0)[length(time) - 1]
@@ -433,12 +458,14 @@ def main():
     run_deck(env, f"preset_{group}", [f"Start levels of the {group} searches"] + circuit(group) + preset_deck(group),
              [f"{name_of(search)}_preset_pairs" for search in searches])
     values = {}
+    names = []
     for search in searches:
+        figures = [search[0]] + ([f"{name_of(search)}_pin_ns", "t_d_driver_ns"] if search[2] == T_DATA_PIN else [])
         values.update(run_deck(env, f"search_{name_of(search)}",
                                [f"Setup and hold search: {name_of(search)}"] + circuit(group) + search_deck(search),
-                               [search[0]]))
+                               figures))
+        names += figures
 
-    names = [search[0] for search in searches]
     for name in names:
         print(f"{name} = {values[name]:.4f}")
     for row, parts in WORST[group].items():
