@@ -21,10 +21,10 @@ XTM_N  TMB  TM  VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd
 * supply is off. Both stages share the clocked pair next to X, so LEN
 * sees one latch load.
 *
-* In each stage the device next to UP or DN is the one that is off while
-* the other stage drives X: the pin's data device, since its edge is what
-* turns it off, and the engine's select device, which is off in normal
-* use. Either way X does not carry the idle stage's inner node.
+* The engine's select devices sit next to UP and DN, so in normal use X
+* never carries the engine stage's inner nodes and the pin's timing does
+* not depend on the engine's levels. The pin's data devices sit there too,
+* so the edge that turns one off also cuts its inner node away.
 
 * Clocked pair
 XCKI_P X     CLK  UP    VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ next to X, so closing cuts X at once; LEN load as before the select
@@ -38,7 +38,7 @@ XPS_N  PIN_N TMB  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.49 as=0.
 
 * Engine stage, selected by TM high
 XTS_P  UP    TMB  ENG_P VDD sky130_fd_pr__pfet_01v8 w=10.00 l=0.18 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ off in normal use with the full swing across it when T and X are low, so L = 0.18; W for the TM setup
-XTD_P  ENG_P T    VDD   VDD sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02 $ in series with an off select in normal use, so L = 0.15; T_D carries 16 of them
+XTD_P  ENG_P T    VDD   VDD sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02 $ in series with the off select in normal use, so L = 0.15; W for the TM setup, with T_D carrying 16
 XTS_N  DN    TM   ENG_N VSS sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.37 as=0.37 pd=3.10  ps=3.10  $ as the pin's data device
 XTD_N  ENG_N T    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.37 as=0.37 pd=3.10  ps=3.10  $ as the pin's data device
 
