@@ -160,7 +160,8 @@ setup-hold: netlists layout
 # driven by its kit cell into all 16 latches, recorded in runs/
 t-data-setup: netlists layout
 	mkdir -p runs
-	signoff sim $(CONFIG) setup_hold_t_data --corner ss --out build/t-data-setup 2>&1 | tee runs/t_data_setup.log
+	signoff sim $(CONFIG) setup_hold_t_data setup_hold_t_data_rise --corner ss -j 2 \
+	    --out build/t-data-setup 2>&1 | tee runs/t_data_setup.log
 
 # Function at typical with RWL5 held low in a copy, recorded in runs/
 stuck-rwl:

@@ -42,7 +42,11 @@ SEARCHES = {
             ("setup_tm_ns", 0, 5, 0, 1, 0),
             ("hold_tm_ns", 0, 5, 1, 0, 1)],
     "t_data": [("setup_t_data_ns", 0, 6, 1, 0, 0)],
+    "t_data_rise": [("setup_t_data_rise_ns", 0, 6, 0, 1, 0)],
 }
+
+# Groups that write a 1, into a word-10 cell that starts at 0
+WRITES_ONE = ("t_data_rise",)
 TM_PIN = 5
 T_DATA_PIN = 6
 
@@ -63,6 +67,7 @@ WORST = {
             "hold_wen_ns": ["write_hold_wen_ns", "read_hold_wen_ns"]},
     "cen": {},
     "t_data": {},
+    "t_data_rise": {},
 }
 
 ROWS = (5, 10)
@@ -92,7 +97,7 @@ T_D_LOADED = [
 
 
 def circuit(group):
-    return CIRCUIT + (T_D_LOADED if group == "t_data" else T_D_DIRECT)
+    return CIRCUIT + (T_D_LOADED if group.startswith("t_data") else T_D_DIRECT)
 
 
 class BenchError(Exception):
@@ -102,18 +107,21 @@ class BenchError(Exception):
 # ---------------------------------------------------------------
 # Start state
 # ---------------------------------------------------------------
-def storage_pairs():
+def storage_pairs(group):
     """Every cell's (Q, QB), stored value alternating by row in column 0 and
-    by column in rows 5 and 10."""
+    by column in rows 5 and 10, with the written cell of word 10 at 0 where
+    the group writes a 1."""
     pairs = [(f"qc{row}", f"qbc{row}", row % 2 == 0) for row in COLUMN_ROWS]
     for row in ROWS:
         pairs += [(f"q{row}_{column}", f"qb{row}_{column}", column % 2 == 0) for column in range(16)]
+    if group in WRITES_ONE:
+        pairs = [(q, qb, bit and q != "q10_0") for q, qb, bit in pairs]
     return pairs
 
 
-def start_deck():
+def start_deck(group):
     lines = [RULE, "* Cells forced to their stored values for the operating point", RULE]
-    for q, qb, bit in storage_pairs():
+    for q, qb, bit in storage_pairs(group):
         high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
         lines.append(f".ic v({q})={high} v({qb})={low}")
 
@@ -123,7 +131,7 @@ def start_deck():
     return lines
 
 
-def check_start(env):
+def check_start(env, group):
     """Every storage pair of the saved state within 10% of its rails."""
     path = os.path.join(env["dir"], "start.ic")
     saved = {}
@@ -133,13 +141,13 @@ def check_start(env):
             if match:
                 saved[match.group(1).lower()] = float(match.group(2))
     wrong = []
-    for q, qb, bit in storage_pairs():
+    for q, qb, bit in storage_pairs(group):
         high, low = (q, qb) if bit else (qb, q)
         if saved.get(high, 0) < 0.9 * env["vdd"] or saved.get(low, env["vdd"]) > 0.1 * env["vdd"]:
             wrong.append(q)
     if wrong:
         raise BenchError(f"start: {len(wrong)} cells not at their forced values ({', '.join(wrong[:4])}); see start.log")
-    return len(storage_pairs())
+    return len(storage_pairs(group))
 
 
 # ---------------------------------------------------------------
@@ -196,7 +204,7 @@ def name_of(search):
 
 
 def preset_deck(group):
-    pairs = storage_pairs()
+    pairs = storage_pairs(group)
     side_a = [q for q, _, _ in pairs] + LATCH_OUTPUTS
     side_b = [qb for _, qb, _ in pairs] + [f"xlatch_{latch}.x" for latch in LATCHES]
     lines = [RULE, "* Operating point saved by the start run", RULE,
@@ -277,7 +285,7 @@ def driver_lines(search):
     return measure, report
 
 
-def search_deck(search):
+def search_deck(search, group):
     _, reading, pin, _, _, hold = search
     start = pin_volts(search, False)
     end = pin_volts(search, True)
@@ -300,6 +308,7 @@ def search_deck(search):
               f"let steps = {STEPS}",
               "let pushout = 50e-12",
               f"let reading = {reading}",
+              f"let written = {int(group in WRITES_ONE)}",
               f"let good = {-2.5 + 5 * hold}e-9",
               f"let bad = {1.5 - 3 * hold}e-9",
               ""]
@@ -320,8 +329,9 @@ def search_deck(search):
 # before it. A start just before each trial's own edge cost 10% less but
 # moved the CEN setup row at ss by one search step. Times inside a run
 # count from the start, and the printed ones are absolute.
-# A correct write leaves the column-0 cell of word 10 at 0 and that of
-# word 5 at 1, and a correct read leaves both alone. In both, only the
+# A correct write leaves the column-0 cell of word 10 at the value written
+# (0, or 1 where it started at 0) and that of word 5 at 1, and a correct
+# read leaves both alone. In both, only the
 # selected WL or RWL rises above 10% of VDD, since a half-changed address
 # selects a third row, and it reaches 50% at most 50 ps later than with
 # the pin moved at the correct end.
@@ -404,7 +414,7 @@ while run < steps + 2
   let q_word10 = v(q10_0)[length(time) - 1]
   let correct = (q_word5 gt high) * (wl_other lt low) * (rwl_other lt low)
   let correct = correct * (selected_peak gt high) * (t_selected le t_reference + pushout)
-  if reading = 1
+  if reading = 1 or written = 1
     let correct = correct * (q_word10 gt high)
   else
     let correct = correct * (q_word10 lt low)
@@ -450,8 +460,8 @@ def main():
     env = environment()
 
     # One operating point a run, the start of every preset
-    run_deck(env, "start", ["Operating point of the setup and hold searches"] + circuit(group) + start_deck(), [])
-    print(f"start_cells = {check_start(env)}")
+    run_deck(env, "start", ["Operating point of the setup and hold searches"] + circuit(group) + start_deck(group), [])
+    print(f"start_cells = {check_start(env, group)}")
 
     # Each search's start levels once, then its trials from that state
     searches = SEARCHES[group]
@@ -462,7 +472,7 @@ def main():
     for search in searches:
         figures = [search[0]] + ([f"{name_of(search)}_pin_ns", "t_d_driver_ns"] if search[2] == T_DATA_PIN else [])
         values.update(run_deck(env, f"search_{name_of(search)}",
-                               [f"Setup and hold search: {name_of(search)}"] + circuit(group) + search_deck(search),
+                               [f"Setup and hold search: {name_of(search)}"] + circuit(group) + search_deck(search, group),
                                figures))
         names += figures
 
