@@ -119,11 +119,22 @@ def storage_pairs(group):
     return pairs
 
 
+# Idle levels with CLK low and the saved write of 0 to word 10 on the pins
+IDLE_LEVELS = {"xcontrol.ck": 0, "xcontrol.ckb": "{vdd}", "xcontrol.len_b": "{vdd}", "len": 0,
+               "pch_b": 0, "re": 0, "we": 0, "wde": 0, "sae": 0, "cenl": 0, "wenl": 0,
+               "al0": 0, "al1": "{vdd}", "al2": 0, "al3": "{vdd}", "dl0": 0}
+
+
 def start_deck(group):
     lines = [RULE, "* Cells forced to their stored values for the operating point", RULE]
     for q, qb, bit in storage_pairs(group):
         high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
         lines.append(f".ic v({q})={high} v({qb})={low}")
+
+    # The control and the latches are held at their idle levels too, since
+    # at ff, 1.95 V, -40 C gmin stepping otherwise settles with the clock
+    # buffer, LEN, RE and WE near mid-rail, and nodesets did not steer it
+    lines += [".ic " + " ".join(f"v({node})={value}" for node, value in IDLE_LEVELS.items())]
 
     # A plain op ignores .ic, so the operating point is that of a short
     # transient, which holds each forced node and then lets it go
