@@ -42,7 +42,11 @@ SEARCHES = {
             ("setup_tm_ns", 0, 5, 0, 1, 0),
             ("hold_tm_ns", 0, 5, 1, 0, 1)],
     "t_data": [("setup_t_data_ns", 0, 6, 1, 0, 0)],
+    "t_data_rise": [("setup_t_data_rise_ns", 0, 6, 0, 1, 0)],
 }
+
+# Groups that write a 1, into a word-10 cell that starts at 0
+WRITES_ONE = ("t_data_rise",)
 TM_PIN = 5
 T_DATA_PIN = 6
 
@@ -63,6 +67,7 @@ WORST = {
             "hold_wen_ns": ["write_hold_wen_ns", "read_hold_wen_ns"]},
     "cen": {},
     "t_data": {},
+    "t_data_rise": {},
 }
 
 ROWS = (5, 10)
@@ -76,21 +81,23 @@ CIRCUIT = [f".include {ROOT}/benches/row_loads.spice",
            f".include {ROOT}/benches/setup_hold.spice"]
 
 # T_D straight from its source, or from the kit cell that drives it in the
-# engine's mapped netlist, with the other 15 data latches' engine inputs
-# and T_D's wire across the columns
+# engine's mapped netlist, with the other 15 data latches' engine inputs,
+# T_D's wire across the columns and up to 100 um of route from the engine,
+# about 140 fF in all at ss
 T_D_DRIVER = "sky130_fd_sc_hd__buf_4"
 T_D_DIRECT = ["Rt_d t_d_s t_d 50"]
 T_D_LOADED = [
     "Rt_d t_d_s t_d_in 50",
     f"Xt_d_driver t_d_in 0 0 vdd vdd t_d {T_D_DRIVER}",
-    "XT_D_GATE_N 0   t_d 0   0   sky130_fd_pr__nfet_01v8 w=12.60 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78",
-    "XT_D_GATE_P vdd t_d vdd vdd sky130_fd_pr__pfet_01v8 w=37.80 l=0.18 ad=10.96 as=10.96 pd=76.18 ps=76.18",
+    "XT_D_GATE_N 0   t_d 0   0   sky130_fd_pr__nfet_01v8 w=18.90 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38",
+    "XT_D_GATE_P vdd t_d vdd vdd sky130_fd_pr__pfet_01v8 w=100.80 l=0.15 ad=29.23 as=29.23 pd=202.18 ps=202.18",
     "Cwire_t_d t_d 0 10.20f",
+    "Croute_t_d t_d 0 15.00f",
 ]
 
 
 def circuit(group):
-    return CIRCUIT + (T_D_LOADED if group == "t_data" else T_D_DIRECT)
+    return CIRCUIT + (T_D_LOADED if group.startswith("t_data") else T_D_DIRECT)
 
 
 class BenchError(Exception):
@@ -100,20 +107,34 @@ class BenchError(Exception):
 # ---------------------------------------------------------------
 # Start state
 # ---------------------------------------------------------------
-def storage_pairs():
+def storage_pairs(group):
     """Every cell's (Q, QB), stored value alternating by row in column 0 and
-    by column in rows 5 and 10."""
+    by column in rows 5 and 10, with the written cell of word 10 at 0 where
+    the group writes a 1."""
     pairs = [(f"qc{row}", f"qbc{row}", row % 2 == 0) for row in COLUMN_ROWS]
     for row in ROWS:
         pairs += [(f"q{row}_{column}", f"qb{row}_{column}", column % 2 == 0) for column in range(16)]
+    if group in WRITES_ONE:
+        pairs = [(q, qb, bit and q != "q10_0") for q, qb, bit in pairs]
     return pairs
 
 
-def start_deck():
+# Idle levels with CLK low and the saved write of 0 to word 10 on the pins
+IDLE_LEVELS = {"xcontrol.ck": 0, "xcontrol.ckb": "{vdd}", "xcontrol.len_b": "{vdd}", "len": 0,
+               "pch_b": 0, "re": 0, "we": 0, "wde": 0, "sae": 0, "cenl": 0, "wenl": 0,
+               "al0": 0, "al1": "{vdd}", "al2": 0, "al3": "{vdd}", "dl0": 0}
+
+
+def start_deck(group):
     lines = [RULE, "* Cells forced to their stored values for the operating point", RULE]
-    for q, qb, bit in storage_pairs():
+    for q, qb, bit in storage_pairs(group):
         high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
         lines.append(f".ic v({q})={high} v({qb})={low}")
+
+    # The control and the latches are held at their idle levels too, since
+    # at ff, 1.95 V, -40 C gmin stepping otherwise settles with the clock
+    # buffer, LEN, RE and WE near mid-rail, and nodesets did not steer it
+    lines += [".ic " + " ".join(f"v({node})={value}" for node, value in IDLE_LEVELS.items())]
 
     # A plain op ignores .ic, so the operating point is that of a short
     # transient, which holds each forced node and then lets it go
@@ -121,7 +142,7 @@ def start_deck():
     return lines
 
 
-def check_start(env):
+def check_start(env, group):
     """Every storage pair of the saved state within 10% of its rails."""
     path = os.path.join(env["dir"], "start.ic")
     saved = {}
@@ -131,13 +152,13 @@ def check_start(env):
             if match:
                 saved[match.group(1).lower()] = float(match.group(2))
     wrong = []
-    for q, qb, bit in storage_pairs():
+    for q, qb, bit in storage_pairs(group):
         high, low = (q, qb) if bit else (qb, q)
         if saved.get(high, 0) < 0.9 * env["vdd"] or saved.get(low, env["vdd"]) > 0.1 * env["vdd"]:
             wrong.append(q)
     if wrong:
         raise BenchError(f"start: {len(wrong)} cells not at their forced values ({', '.join(wrong[:4])}); see start.log")
-    return len(storage_pairs())
+    return len(storage_pairs(group))
 
 
 # ---------------------------------------------------------------
@@ -194,7 +215,7 @@ def name_of(search):
 
 
 def preset_deck(group):
-    pairs = storage_pairs()
+    pairs = storage_pairs(group)
     side_a = [q for q, _, _ in pairs] + LATCH_OUTPUTS
     side_b = [qb for _, qb, _ in pairs] + [f"xlatch_{latch}.x" for latch in LATCHES]
     lines = [RULE, "* Operating point saved by the start run", RULE,
@@ -255,37 +276,62 @@ end
 # ---------------------------------------------------------------
 # Search
 # ---------------------------------------------------------------
-def search_deck(search):
+def driver_lines(search):
+    """For the T_D search, the delay of T_D's driver in the reference run,
+    so that the setup is also given at the core's T_D pin."""
+    _, _, pin, start_level, end_level, _ = search
+    if pin != T_DATA_PIN:
+        return [], []
+    edge = "fall" if end_level < start_level else "rise"
+    measure = [f"    meas tran driver_delay trig v(t_d_in) val=$&half {edge}=1 targ v(t_d) val=$&half {edge}=1",
+               "    let driver = driver_delay"]
+    report = ["if driver le 0",
+              "  echo \"Error: no delay of T_D's driver in the reference run\"",
+              "  quit 1",
+              "end",
+              "let driver_ns = 1e9 * driver",
+              "let pin_result = result - driver_ns",
+              "echo \"t_d_driver_ns = $&driver_ns\"",
+              f"echo \"{search[0].removesuffix('_ns')}_pin_ns = $&pin_result\""]
+    return measure, report
+
+
+def search_deck(search, group):
     _, reading, pin, _, _, hold = search
     start = pin_volts(search, False)
     end = pin_volts(search, True)
     moving = [source for source in start if start[source] != end[source]]
+    measure, report = driver_lines(search)
+    saves = LINES + ["q5_0", "q10_0"] + (["t_d_in", "t_d"] if measure else [])
     lines = [RULE, "* Start state of this search, saved by the preset run", RULE,
              f".include preset_{name_of(search)}.ic", "",
              ".control",
-             "save " + " ".join(LINES + ["q5_0", "q10_0"]),
-             "",
-             "let low = 0.1 * vdd_c",
-             "let half = 0.5 * vdd_c",
-             "let high = 0.9 * vdd_c",
-             f"let edge = {EDGE_NS}e-9",
-             f"let lead = {LEAD_NS}e-9",
-             f"let stop = {STOP_NS}e-9",
-             f"let steps = {STEPS}",
-             "let pushout = 50e-12",
-             f"let reading = {reading}",
-             f"let good = {-2.5 + 5 * hold}e-9",
-             f"let bad = {1.5 - 3 * hold}e-9",
-             ""]
+             "save " + " ".join(saves)]
+    if measure:
+        lines.append("let driver = 0")
+    lines += ["",
+              "let low = 0.1 * vdd_c",
+              "let half = 0.5 * vdd_c",
+              "let high = 0.9 * vdd_c",
+              f"let edge = {EDGE_NS}e-9",
+              f"let lead = {LEAD_NS}e-9",
+              f"let stop = {STOP_NS}e-9",
+              f"let steps = {STEPS}",
+              "let pushout = 50e-12",
+              f"let reading = {reading}",
+              f"let written = {int(group in WRITES_ONE)}",
+              f"let good = {-2.5 + 5 * hold}e-9",
+              f"let bad = {1.5 - 3 * hold}e-9",
+              ""]
     lines += ["* Pins that do not move keep their start level past the end of the run"]
     lines += [held(source, start[source]) for source in start if source not in moving]
     moves = [f"  alter @{source}[pwl] = [ 0 {level(start[source])} $&t_pin {level(start[source])} "
              f"$&t_ramp {level(end[source])} 30e-9 {level(end[source])} ]" for source in moving]
     lines += SEARCH_LOOP.format(max_step=MAX_STEP_PS, step=STEP_PS, ramp=RAMP_NS,
-                                moves="\n".join(moves)).splitlines()
+                                moves="\n".join(moves), reference="\n".join(measure)).splitlines()
     lines += [f"let result = {2 * hold - 1}e9 * good",
-              f"echo \"{search[0]} = $&result\"",
-              ".endc", ".end"]
+              f"echo \"{search[0]} = $&result\""]
+    lines += report + [".endc", ".end"]
     return lines
 
 
@@ -294,8 +340,9 @@ def search_deck(search):
 # before it. A start just before each trial's own edge cost 10% less but
 # moved the CEN setup row at ss by one search step. Times inside a run
 # count from the start, and the printed ones are absolute.
-# A correct write leaves the column-0 cell of word 10 at 0 and that of
-# word 5 at 1, and a correct read leaves both alone. In both, only the
+# A correct write leaves the column-0 cell of word 10 at the value written
+# (0, or 1 where it started at 0) and that of word 5 at 1, and a correct
+# read leaves both alone. In both, only the
 # selected WL or RWL rises above 10% of VDD, since a half-changed address
 # selects a third row, and it reaches 50% at most 50 ps later than with
 # the pin moved at the correct end.
@@ -371,13 +418,14 @@ while run < steps + 2
   end
   if run = 0
     let t_reference = t_selected
+{reference}
   end
 
   let q_word5 = v(q5_0)[length(time) - 1]
   let q_word10 = v(q10_0)[length(time) - 1]
   let correct = (q_word5 gt high) * (wl_other lt low) * (rwl_other lt low)
   let correct = correct * (selected_peak gt high) * (t_selected le t_reference + pushout)
-  if reading = 1
+  if reading = 1 or written = 1
     let correct = correct * (q_word10 gt high)
   else
     let correct = correct * (q_word10 lt low)
@@ -423,20 +471,22 @@ def main():
     env = environment()
 
     # One operating point a run, the start of every preset
-    run_deck(env, "start", ["Operating point of the setup and hold searches"] + circuit(group) + start_deck(), [])
-    print(f"start_cells = {check_start(env)}")
+    run_deck(env, "start", ["Operating point of the setup and hold searches"] + circuit(group) + start_deck(group), [])
+    print(f"start_cells = {check_start(env, group)}")
 
     # Each search's start levels once, then its trials from that state
     searches = SEARCHES[group]
     run_deck(env, f"preset_{group}", [f"Start levels of the {group} searches"] + circuit(group) + preset_deck(group),
              [f"{name_of(search)}_preset_pairs" for search in searches])
     values = {}
+    names = []
     for search in searches:
+        figures = [search[0]] + ([f"{name_of(search)}_pin_ns", "t_d_driver_ns"] if search[2] == T_DATA_PIN else [])
         values.update(run_deck(env, f"search_{name_of(search)}",
-                               [f"Setup and hold search: {name_of(search)}"] + circuit(group) + search_deck(search),
-                               [search[0]]))
+                               [f"Setup and hold search: {name_of(search)}"] + circuit(group) + search_deck(search, group),
+                               figures))
+        names += figures
 
-    names = [search[0] for search in searches]
     for name in names:
         print(f"{name} = {values[name]:.4f}")
     for row, parts in WORST[group].items():
