@@ -28,11 +28,12 @@ set_output_delay -max  0.5 -clock CLK $test_inputs
 set_output_delay -min -0.5 -clock CLK $test_inputs
 
 # Loads at 0.15 fF/um of wire
-# T_D reaches all 16 data latches across the columns: 16 latch inputs, 75 um
-# there and the route from this block, 150 fF. Every other T_ output drives
-# one latch input (about 6 fF) and up to 100 um of route, 20 fF.
-set_load 0.150 [get_ports T_D]
-set_load 0.020 [get_ports {T_CEN T_WEN T_A[*]}]
+# A latch's engine input is about 13 fF of gate (pfet 6.72/0.15, nfet
+# 1.26/0.15). T_D reaches all 16 data latches, with 68 um of wire across
+# the columns and up to 100 um of route from this block, 230 fF. Every other
+# T_ output drives one latch input and its route, 30 fF.
+set_load 0.230 [get_ports T_D]
+set_load 0.030 [get_ports {T_CEN T_WEN T_A[*]}]
 
 # Test status
 # The status outputs are held to the clock period only.
