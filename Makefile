@@ -13,11 +13,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GENERATED := spice/array.spice spice/ninecell_core.spice \
              benches/function.sp benches/read_access.sp benches/write_time.sp \
              benches/power.sp benches/march_cm.sp benches/replica_margin.sp \
-             benches/leakage.sp spice/test_mux.spice
+             benches/leakage.sp
 
-# Engine and test mux through Yosys and OpenROAD
-FLOW_WORK   := build/flow
-MUX_NETLIST := $(FLOW_WORK)/results/sky130hd/ninecell_test/base/1_2_yosys.v
+# Engine through Yosys and OpenROAD
+FLOW_WORK      := build/flow
+ENGINE_NETLIST := $(FLOW_WORK)/results/sky130hd/march_cm/base/6_final.v
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -41,7 +41,7 @@ LANES := $(shell n=$(CORES); [ $$n -gt 7 ] && n=7; echo $$n)
 ARRAY_LANES := $(shell n=$(CORES); [ $$n -gt 2 ] && n=2; echo $$n)
 
 .PHONY: all venv netlists layout png fresh test signoff check function sim march-tt \
-        crossings setup-hold stuck-rwl synth flow datasheet-runs plots clean
+        crossings setup-hold t-data-setup stuck-rwl synth flow datasheet-runs plots clean
 
 all: netlists
 
@@ -69,13 +69,9 @@ benches/replica_margin.sp: benches/replica_column.py spice/array.py spice/core.p
 benches/leakage.sp: benches/leakage_deck.py | venv
 	$(PYTHON) benches/leakage_deck.py
 
-spice/test_mux.spice: flow/test_mux_spice.py flow/config.mk rtl/march_cm.sv rtl/ninecell.sv | venv
-	$(MAKE) synth
-	$(PYTHON) flow/test_mux_spice.py $(MUX_NETLIST)
-
 netlists: $(GENERATED)
 
-# Synthesis alone, for the mapped test mux
+# Synthesis alone
 synth: venv
 	$(PYTHON) flow/flow.py --synth --work $(FLOW_WORK)
 
@@ -99,9 +95,9 @@ fresh: venv
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/replica_column.py
 	$(PYTHON) benches/leakage_deck.py
-	$(MAKE) synth
-	$(PYTHON) flow/test_mux_spice.py $(MUX_NETLIST)
-	git diff --exit-code -- $(GENERATED)
+	$(MAKE) flow
+	$(PYTHON) flow/engine_spice.py $(ENGINE_NETLIST)
+	git diff --exit-code -- $(GENERATED) spice/march_cm_mapped.spice
 
 # Tests
 test: venv
@@ -126,11 +122,13 @@ function: netlists
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Transistor-level March C- at typical, recorded in runs/
+# Transistor-level March C- at typical, run by the engine with TM high,
+# recorded in runs/
 march-tt: netlists
 	mkdir -p runs
 	signoff sim $(CONFIG) march_cm --corner tt --out build/march-tt 2>&1 | tee runs/march_cm_tt.log
-	grep -E '^(bits_read|reads_sensed|failures) = ' build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
+	grep -E '^(reads_sensed|bits_read|failures|bist_done|bist_pass|bist_fail_addr|march_ok) = ' \
+	    build/march-tt/spec/march_cm/tt/run.log | tee -a runs/march_cm_tt.log
 
 # Shortest benches at the crossings of the ranges, recorded in runs/
 crossings: netlists layout
@@ -157,6 +155,13 @@ setup-hold: netlists layout
 	for point in $(SETUP_HOLD_POINTS); do \
 	    cat build/setup-hold/$$(echo $$point | tr ':' '_').log; \
 	done | tee runs/setup_hold.log
+
+# Data setup through the engine's side at ss, 1.35 V, -40 C, with T_D
+# driven by its kit cell into all 16 latches, recorded in runs/
+t-data-setup: netlists layout
+	mkdir -p runs
+	signoff sim $(CONFIG) setup_hold_t_data setup_hold_t_data_rise --corner ss -j 2 \
+	    --out build/t-data-setup 2>&1 | tee runs/t_data_setup.log
 
 # Function at typical with RWL5 held low in a copy, recorded in runs/
 stuck-rwl:
