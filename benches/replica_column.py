@@ -25,7 +25,9 @@ ARRAY = generator("array")
 CORE = generator("core")
 
 READ_ROW = 15
-DUMMY_GROUP = 8
+
+# Upper inner node of each of the four stacks of replica9t
+STACK_NODES = ("top_n", "top_1", "top_2", "top_3")
 RULE = "* " + "-" * 63
 
 # Control nodes at the start of the read, CLK low and WENL high (1 for VDD)
@@ -37,7 +39,7 @@ CONTROL_START = {"ckb": 1, "ck": 0, "sleep_b": 1, "sleep": 0, "vddh": 1, "wenlb"
 
 CONTROL = """\
 .control
-save clk rwl15 so done sae q ql1 xoutput.lat
+save clk re rwl15 so done sae q ql1 xoutput.lat
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7
 + q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14 q15 qb15
 
@@ -73,6 +75,7 @@ end
 
 * Edges
 meas tran t_clk  when v(clk)=$&half   rise=1
+meas tran t_re   when v(re)=$&half    rise=1
 meas tran t_rwl  when v(rwl15)=$&half rise=1
 meas tran t_so   when v(so)=$&half    rise=1
 meas tran t_done when v(done)=$&half  rise=1
@@ -92,12 +95,16 @@ echo "q_v = $&q_v"
 echo "q_ok = $&q_ok"
 
 * Stage delays
+let clock_ps     = (t_re - t_clk) * 1e12
+let decode_ps    = (t_rwl - t_re) * 1e12
 let read_ps      = (t_so - t_rwl) * 1e12
 let lag_ps       = (t_done - t_so) * 1e12
 let done_sae_ps  = (t_sae - t_done) * 1e12
 let sae_width_ps = (t_saef - t_sae) * 1e12
 let output_ps    = (max(t_q, t_ql) - t_sae) * 1e12
 let access_ps    = (max(t_q, t_ql) - t_clk) * 1e12
+echo "clock_ps = $&clock_ps"
+echo "decode_ps = $&decode_ps"
 echo "read_ps = $&read_ps"
 echo "lag_ps = $&lag_ps"
 echo "done_sae_ps = $&done_sae_ps"
@@ -169,11 +176,8 @@ def deck():
     for row in range(ARRAY.ROWS):
         lines.append(f"Xreplica{row:<2} rrbl rwl{row:<2} vdd 0 replica9t")
     lines += ["", f"* Dummy stacks, {ARRAY.DUMMY_STACKS} in all"]
-    for group in range(ARRAY.DUMMY_STACKS // DUMMY_GROUP):
-        lines.append(f"Xdummy{group} rrbl vdd 0 dummy8")
-    lines += ["", ".subckt dummy8 RRBL VDDA VSS"]
-    lines += [f"X{index} RRBL VSS VDDA VSS replica9t" for index in range(DUMMY_GROUP)]
-    lines += [".ends dummy8", ""]
+    lines += [f"Xdummy{index:<2} rrbl 0 vdd 0 replica9t" for index in range(ARRAY.DUMMY_STACKS)]
+    lines.append("")
 
     lines += section("Senses and output stages")
     lines += ["Xsense         rbl  pch_b so   vdd 0 read_sense",
@@ -213,12 +217,14 @@ def deck():
               "* iterations on the same operating point. Smaller and larger sets of",
               "* guesses left it failing at -40 C or at 125 C."]
     lines += wrapped(".nodeset", [f"v(xcontrol.{node})={level(bit)}" for node, bit in CONTROL_START.items()])
-    stacks = [f"v(xreplica{row}.top_n)=0" for row in range(ARRAY.ROWS)]
-    stacks += [f"v(xdummy{group}.x{index}.top_n)=0"
-               for group in range(ARRAY.DUMMY_STACKS // DUMMY_GROUP) for index in range(DUMMY_GROUP)]
+    cells = [f"xreplica{row}" for row in range(ARRAY.ROWS)]
+    cells += [f"xdummy{index}" for index in range(ARRAY.DUMMY_STACKS)]
+    stacks = [f"v({cell}.{node})=0" for cell in cells for node in STACK_NODES]
     lines += wrapped(".nodeset", stacks)
     drivers = [f"v(xdecoder.xrow{row}.{node})=0" for row in range(ARRAY.ROWS) for node in ("wg_1", "rg_1")]
     lines += wrapped(".nodeset", drivers)
+    outputs = ["xoutput"] + [f"xoutput_load{column}" for column in range(1, 16)]
+    lines += wrapped(".nodeset", [f"v({stage}.ngb)={{vdd}}" for stage in outputs])
     lines += ["", CONTROL]
     return "\n".join(lines)
 

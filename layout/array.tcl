@@ -11,12 +11,20 @@
 
 set ROWS 16
 set COLUMNS 16
-set DUMMIES_PER_ROW 2
+
+# Dummy read stacks on RRBL, from the netlist generator, so that the
+# drawing and the netlist that LVS compares it with hold the same count
+set generator [open spice/array.py]
+if {![regexp -line {^DUMMY_STACKS = ([0-9]+)$} [read $generator] -> DUMMY_STACKS]} {
+    puts stderr "array.tcl: no DUMMY_STACKS in spice/array.py"
+    exit 1
+}
+close $generator
 
 # Cell frame, um
 set CW 4.50     ;# bitcell width
 set CH 4.38     ;# bitcell height, also the row pitch
-set RW 3.20     ;# replica9t width
+set RW 12.20    ;# replica9t width
 set DX 0.05     ;# offset of the bitcell's devices from its left edge
 
 # Track heights (um, in a cell's own frame)
@@ -233,62 +241,92 @@ proc draw_bitcell {} {
 }
 
 # ---------------------------------------------------------------
-# replica9t: RBL RWL VDDA VSS, a read stack twice as wide with its
-# pull-down gate tied high.  RBL also runs across the cell on metal2 so
-# that replica9t cells side by side share one RRBL.
+# replica9t: RBL RWL VDDA VSS, four read stacks of the data cell's own
+# devices in parallel, each with its pull-down gate tied high.  Pairs of
+# stacks are mirrored about a shared VSS contact, and RBL runs across the
+# cell on metal4 so that replica9t cells side by side share one RRBL.
 # ---------------------------------------------------------------
 proc draw_replica {} {
     global RW CH Y_RWL
     load replica9t -silent
-    set c0 0.60
-    set c1 1.60
-    set c2 2.60
+    set w  0.60
     set yr 0.55
-    set yg [expr {$yr + 1.20 + 0.275}]   ;# gate pads
-    # FOOT (VSS|RWL|FOOT_N), PD (FOOT_N|VDDA|TOP_N), TOP (TOP_N|RWL|RBL)
-    device nfet 1.20 0.15 $c0 $yr 1
-    device nfet 1.20 0.15 $c1 $yr 1
-    device nfet 1.20 0.15 $c2 $yr 1
+    set yg [expr {$yr + $w + 0.275}]   ;# gate pads, on the RWL track
+    # Gate columns, 1 um apart: TOP PD FOOT FOOT PD TOP, twice
+    set roles {TOP PD FOOT FOOT PD TOP TOP PD FOOT FOOT PD TOP}
+    for {set k 0} {$k < 12} {incr k} {
+        device nfet $w 0.15 [expr {0.60 + $k}] $yr 1
+    }
 
     rect m1 0 0 $RW 0.24
     rect m1 0 [expr {$CH - 0.30}] $RW $CH
-    ptap 1.60 0
+    foreach x {1.60 4.60 7.60 10.60} { ptap $x 0 }
 
-    # VSS
-    rect m1 [expr {$c0 - 0.445}] 0 [expr {$c0 - 0.155}] 1.00
-    mcon [expr {$c0 - 0.22}] 0.85
-    # FOOT_N and TOP_N
-    rect li [expr {$c0 + 0.135}] 0.53 [expr {$c1 - 0.135}] 0.70
-    rect li [expr {$c1 + 0.135}] 0.53 [expr {$c2 - 0.135}] 0.70
-    # RBL: metal4 along the column and across the cell
-    stack [expr {$c2 + 0.22}] 0.72 m4
-    rect m3 [expr {$c2 - 0.16}] 0.53 [expr {$c2 + 0.48}] 0.91
+    # Inner nodes of each stack, named as in the netlist so that a
+    # testbench can reach them in the extracted cell
+    set inner {1 {TOP_N FOOT_N} 4 {FOOT_1 TOP_1} 7 {TOP_2 FOOT_2} 10 {FOOT_3 TOP_3}}
+    for {set k 0} {$k < 12} {incr k} {
+        set c [expr {0.60 + $k}]
+        set role [lindex $roles $k]
+        # Inner nodes: li1 to the next gate column of the same stack
+        if {$role eq "PD"} {
+            lassign [dict get $inner $k] left right
+            rect li [expr {$c - 0.865}] 0.53 [expr {$c - 0.135}] 0.70
+            box values [um [expr {$c - 0.865}]] 0.53um [um [expr {$c - 0.135}]] 0.70um
+            label $left c li
+            rect li [expr {$c + 0.135}] 0.53 [expr {$c + 0.865}] 0.70
+            box values [um [expr {$c + 0.135}]] 0.53um [um [expr {$c + 0.865}]] 0.70um
+            label $right c li
+            # Pull-down gate up to VDDA
+            mcon $c $yg
+            rect m1 [expr {$c - 0.145}] $yg [expr {$c + 0.145}] $CH
+        } else {
+            # RWL gates straight up onto the metal3 track
+            stack $c $yg m3
+        }
+    }
+    # VSS between each mirrored pair of FOOT devices
+    foreach x {2.82 8.82} {
+        rect m1 [expr {$x - 0.145}] 0 [expr {$x + 0.705}] 1.00
+        mcon $x 0.85
+        mcon [expr {$x + 0.56}] 0.85
+    }
+    # RBL at the outer side of every TOP device, joined on metal1 to 3
+    # where two TOP devices face each other
+    foreach x {0.38 5.82 6.38 11.82} {
+        stack $x 0.72 m4
+    }
+    # The outer landings reach the cell's edges, where they meet those of
+    # the replica9t beside them
+    rect m3 0 0.53 0.70 0.91
+    rect m3 [expr {$RW - 0.70}] 0.53 $RW 0.91
+    rect m1 5.66 0.56 6.54 0.88
+    rect m2 5.635 0.535 6.565 0.905
+    rect m3 5.50 0.53 6.70 0.91
     rect m4 0 0.52 $RW 0.92
-    # RWL on both outer gates, metal3 plate down to the row's track
-    stack $c0 $yg m3
-    stack $c2 $yg m3
-    rect m3 0 [expr {$Y_RWL - 0.15}] 0.90 [expr {$Y_RWL + 0.15}]
-    rect m3 0.40 [expr {$Y_RWL - 0.15}] 2.80 [expr {$yg + 0.19}]
-    # Pull-down gate to VDDA
-    mcon $c1 $yg
-    rect m1 [expr {$c1 - 0.145}] $yg [expr {$c1 + 0.145}] $CH
+    # RWL track, short of the right edge so that a dummy beside it keeps
+    # its own RWL
+    rect m3 0 [expr {$Y_RWL - 0.15}] [expr {$RW - 0.40}] [expr {$Y_RWL + 0.15}]
 
-    port RBL  m4 [expr {$c2 + 0.03}] 0 [expr {$c2 + 0.41}] $CH
+    port RBL  m4 5.91 0 6.29 $CH
     port RWL  m3 0 [expr {$Y_RWL - 0.15}] 0.90 [expr {$Y_RWL + 0.15}]
     port VSS  m1 0 0 $RW 0.24
     port VDDA m1 0 [expr {$CH - 0.30}] $RW $CH
 }
 
-# A dummy read stack: replica9t with its RWL tied to VSS
+# A dummy read stack: replica9t with its RWL tied to VSS through a
+# metal3 block above the track, as wide as the two FOOT gate landings
+# beside it so that it leaves no notch
 proc draw_dummy {} {
     global RW CH Y_RWL
     load replica9t_dummy -silent
     box values 0 0 0 0
     getcell replica9t child 0 0 parent 0 0
     identify xstack
-    via2 1.10 1.45
-    via1 1.10 1.45
-    rect m1 0.955 0 1.245 1.61
+    rect m3 2.41 1.235 3.79 2.19
+    via2 3.10 2.00
+    via1 3.10 2.00
+    rect m1 2.955 0.90 3.245 2.16
 }
 
 # Place a cell with its frame's lower-left at x y; flipped rows are
@@ -308,7 +346,7 @@ proc place {cell name x y flip} {
 # array
 # ---------------------------------------------------------------
 proc draw_array {} {
-    global ROWS COLUMNS CW CH RW DUMMIES_PER_ROW Y_RWL Y_WL
+    global ROWS COLUMNS CW CH RW DUMMY_STACKS Y_RWL Y_WL
     load array -silent
     set dummy 0
     for {set r 0} {$r < $ROWS} {incr r} {
@@ -319,7 +357,9 @@ proc draw_array {} {
         }
         set x [expr {$COLUMNS * $CW}]
         place replica9t xreplica_${r} $x $y $flip
-        for {set k 0} {$k < $DUMMIES_PER_ROW} {incr k} {
+        # The first rows take one more dummy when the count does not divide
+        set count [expr {$DUMMY_STACKS / $ROWS + ($r < $DUMMY_STACKS % $ROWS)}]
+        for {set k 0} {$k < $count} {incr k} {
             place replica9t_dummy xdummy_${dummy} [expr {$x + ($k + 1) * $RW}] $y $flip
             incr dummy
         }
@@ -333,7 +373,7 @@ proc draw_array {} {
         port BLB$c m2 [expr {$x0 + $CW - 0.26}] [expr {$top - 0.8}] [expr {$x0 + $CW - 0.08}] $top
     }
     set xr [expr {$COLUMNS * $CW}]
-    port RRBL m4 [expr {$xr + 2.63}] [expr {$top - 0.8}] [expr {$xr + 3.01}] $top
+    port RRBL m4 [expr {$xr + 5.91}] [expr {$top - 0.8}] [expr {$xr + 6.29}] $top
     for {set r 0} {$r < $ROWS} {incr r} {
         set y [expr {$r * $CH}]
         if {$r % 2} {

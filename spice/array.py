@@ -6,7 +6,9 @@ import os
 
 ROWS = 16
 COLUMNS = 16
-DUMMY_STACKS = 32
+# Dummy replica9t cells on RRBL, set by the replica-margin rows, where
+# fs, 1.35 V, -40 C needs the most
+DUMMY_STACKS = 6
 
 # The cells are drawn (layout/array.tcl) and carry their own share of
 # every line's wire in their extracted netlists, so the array adds no
