@@ -15,7 +15,7 @@ LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech
 # (cell, width in pixels, height in pixels, hierarchy levels shown)
 PICTURES = [
     ("bitcell9t", 640, 640, 10),
-    ("replica9t", 480, 640, 10),
+    ("replica9t", 960, 400, 10),
     ("array", 1200, 1000, 10),
 ]
 
