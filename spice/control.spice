@@ -7,8 +7,8 @@
 * Clock buffer
 * ---------------------------------------------------------------
 XCKB_P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L: only the falling clock edge, which is not timed
-XCKB_N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first stage behind the 50 ohm pin, about 20 fF of CK driver gate
-XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.00 l=0.18 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ about 29 um of gate; L = 0.18 leaks a sixteenth as much, W keeps the ss drive
+XCKB_N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage behind the 50 ohm pin, drives CK
+XCK_P  CK  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 18 um of gate; L = 0.18 leaks a sixteenth as much, W keeps the ss drive
 XCK_N  CK  CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CK falls with the untimed clock edge
 
 * ---------------------------------------------------------------
@@ -56,9 +56,9 @@ XREN_NR RD_EN RDONE VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XRDB_PC RD_B CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
 XRDB_PL RD_B LEN   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
 XRDB_PE RD_B RD_EN VDD   VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the rising edge only ends a read
-XRDB_NL RD_B  LEN   RDB_N VSS sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clock path: 23 um of RE and PCH_B gates through a stack of three
-XRDB_NC RDB_N CK    RDB_M VSS sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as its stack partners
-XRDB_NE RDB_M RD_EN VSS   VSS sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as its stack partners
+XRDB_NL RD_B  LEN   RDB_N VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ clock path: 23 um of RE and PCH_B gates through a stack of three
+XRDB_NC RDB_N CK    RDB_M VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ same as its stack partners
+XRDB_NE RDB_M RD_EN VSS   VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ same as its stack partners
 
 * RE buffer
 XRE_P RE RD_B VDDH VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 row gates, SAE and the tail, about 65 fF
@@ -160,9 +160,9 @@ XTM3_N TIMER TM2     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.12 as=0.
 XLNB_PC LNB_1 CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three; opening the latches is not timed, so long L
 XLNB_PP LNB_2 PCH_B LNB_1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three
 XLNB_PW LEN_B WDE   LNB_2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stack of three
-XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=10.00 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ closes the latches from the clock edge; RE and WE wait for it
+XLNB_NC LEN_B CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the latches from the clock edge; RE and WE wait for it
 XLNB_NP LEN_B PCH_B VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
 XLNB_NW LEN_B WDE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; follows CK
-XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=36.00 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 22 latch clock pins, two NAND3 and wire, about 150 fF; L = 0.18 as for CK
-XLEN_N  LEN   LEN_B VSS   VSS sky130_fd_pr__nfet_01v8 w=3.50 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ opens the latches, which is not timed
+XLEN_P  LEN   LEN_B VDD   VDD sky130_fd_pr__pfet_01v8 w=22.00 l=0.18 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 22 latch clock pins, two NAND3 and wire, about 150 fF; L = 0.18 as for CK
+XLEN_N  LEN   LEN_B VSS   VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the latches, which is not timed
 .ends control
