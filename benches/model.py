@@ -329,10 +329,9 @@ def column_deck():
         start = 0 if column >= 2 or reads[column] else 1
         lines.append(f".ic v(q{column})={level(start)} v(xoutput_{column}.lat)={level(not start)}")
         pairs.append(ordered(f"q{column}", f"xoutput_{column}.lat", start))
-    lines += ["* The capture stack's middle node and the sense header's node float",
-              "* between two off pfets in standby. Both start at VDD, where a read",
-              "* of 0 leaves them."]
-    lines += [f".ic v(xoutput_{column}.cp_p)={{vdd}} v(xsense_{column}.vsp)={{vdd}}" for column in range(BITS)]
+    lines += ["* The sense header's node floats between two off pfets in standby.",
+              "* It starts at VDD, where a read of 0 leaves it."]
+    lines += [f".ic v(xsense_{column}.vsp)={{vdd}}" for column in range(BITS)]
     lines += [".ic v(xsense_replica.vsp)={vdd}", ""]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
