@@ -84,7 +84,7 @@ CIRCUIT = [f".include {ROOT}/benches/row_loads.spice",
 # engine's mapped netlist, with the other 15 data latches' engine inputs,
 # T_D's wire across the columns and up to 100 um of route from the engine,
 # about 140 fF in all at ss
-T_D_DRIVER = "sky130_fd_sc_hd__buf_4"
+T_D_DRIVER = "sky130_fd_sc_hd__buf_8"
 T_D_DIRECT = ["Rt_d t_d_s t_d 50"]
 T_D_LOADED = [
     "Rt_d t_d_s t_d_in 50",
