@@ -26,25 +26,24 @@ slowest data column has been sensed. Each pulse also ends at the falling
 CLK edge, which leaves the macro idle when the clock stops.
 
 The macro is built as shown below. The core is transistor level, and the
-March C- engine and test mux around it are synthesised logic. The path
-from the pins through the mux to the core is combinational, so a normal
-access is captured at its own CLK edge. Q bypasses the mux. CLK reaches
-the core and the engine through a leg of the mux of its own, built of
-nand2b and nand2 gates like the data legs but larger, because it drives
-the core's clock buffer, so the mux delay largely cancels in the setup
-and hold at the pins.
+March C- engine beside it is synthesised logic. The test select is part
+of each of the core's input latches, which has one gated input stage for
+its pin, on while TM is low, and one for the engine's output, on while TM
+is high. CLK, CEN, WEN, A, D and TM go straight from the pins to the
+core, and no standard cell stands between a pin and a latch, so setup,
+hold and read access are the same at the macro's pins and at the core's.
 
 ::
 
                       +------------------------------ ninecell -------------------------------+
-    CEN, WEN, A, D -->|------------------> test mux ----------> ninecell_core ---+-------------|--> Q[15:0]
-    TM -------------->|------------------>   select                  ^          |             |
-                      |                        ^                     |          |             |
-    RST_N ----------->|----> march_cm ---------+ test side           |          |             |
-    BIST_DONE <-------|<----   ^   ^                                 |          |             |
-    BIST_PASS <-------|<----   |   +------------------ Q ------------|----------+             |
-    BIST_FAIL_ADDR <--|<----   |                                     |                        |
-    CLK ------------->|-> leg -+-------------------------------------+                        |
+    CEN, WEN, A, D -->|------------------------------------> ninecell_core ------+------------|--> Q[15:0]
+    TM -------------->|------------------------------------>   latch select      |            |
+                      |                                          ^ T_CEN, T_WEN, |            |
+    RST_N ----------->|----> march_cm -------------------------- + T_A, T_D      |            |
+    BIST_DONE <-------|<----   ^   ^                                             |            |
+    BIST_PASS <-------|<----   |   +------------------ Q ------------------------+            |
+    BIST_FAIL_ADDR <--|<----   |                                                              |
+    CLK ------------->|--------+------------------------------------> CLK                     |
                       +-----------------------------------------------------------------------+
 
 The core contains 22 input latches, the control, the row decoder with
@@ -107,8 +106,8 @@ Read access is the time from CLK at the pin crossing VDD/2 to the last Q
 bit entering, and staying within, 10% of its rail, with 10 fF on each Q
 and CLK driven through 50 ohm with 100 ps edges. The last read of the
 read_access bench at ss, 1.35 V, -40 C is shown below (read_access run of
-`make datasheet-runs` at commit 5bbe118, extracted cells). CLK is taken at
-the macro's pin, so the delay of the test mux's clock leg is included. Word 15 is
+`make datasheet-runs` at commit 675c04e, extracted cells). CLK is taken
+at the macro's pin, which is the core's own. Word 15 is
 read, RBL0 holds for a stored 1 and RBL1 discharges for a stored 0. The
 dotted line marks Q0 and Q1 within 10% of their rails, and the traces
 join the simulator's own time points.
@@ -138,8 +137,9 @@ the macro idle. The standby current is given in section 5.
 3.4 Test mode
 -------------
 
-With TM high, CEN, WEN, A and D of the core come from the March C- engine
-through the test mux. The release of RST_N is taken through two
+With TM high, the core's latches take CEN, WEN, A and D from the March
+C- engine (T_CEN, T_WEN, T_A and one T_D for all 16 data bits). TM is
+captured like CEN, with its own setup and hold (section 3.5). The release of RST_N is taken through two
 registers, and a release close to a clock edge only delays the start. The
 engine then runs March C- once over the 16 words, with data words of all
 zeros and all ones:
@@ -161,8 +161,6 @@ of the first failing read. The outputs hold until RST_N is asserted.
 
 Note that the engine runs whenever RST_N is high, whatever the level of
 TM. RST_N is therefore held low outside test mode to keep the engine idle.
-TM must move only while CLK is low, because both legs of the clock leg
-carry CLK and a change while CLK is high can cut a clock pulse short.
 
 3.5 Timing
 ----------
@@ -171,9 +169,9 @@ The clock runs at 50 MHz (20 ns cycle, 10 ns high). No other cycle time
 has been simulated.
 
 The whole-macro figures of the next table come from the CI run of commit
-0a254b0 on extracted cells. The function rows write a checkerboard and
-its inverse through the test mux and the core and read them back, and a
-read counts only in a cycle in which SAE fired.
+37937ee on extracted cells. The function rows write a checkerboard and
+its inverse at the core's pins and read them back, and a read counts
+only in a cycle in which SAE fired.
 
 ==================================================== ========== ======== ====================
 Figure                                               Limit      Worst    Where
@@ -181,64 +179,63 @@ Figure                                               Limit      Worst    Where
 Checkerboard and inverse, bits correct               512 of 512 512      every corner
 Write, WL rise to storage-node flip                  3 ns       0.78 ns  ss, 1.35 V, -40 C
 Written cell holds its state 2 ns after WL falls     pass       pass     every corner, 1.35 V
-CLK at the core to the selected RWL at the replica   1.4 ns     1.328 ns ss, 1.35 V, -40 C
+CLK at the pin to the selected RWL at the replica    1.4 ns     1.228 ns ss, 1.35 V, -40 C
 ==================================================== ========== ======== ====================
 
 The read access at 1.35 V, the supply at which it is specified, is given
-in ns in the next table for each corner (CI run of commit 0a254b0,
+in ns in the next table for each corner (CI run of commit 37937ee,
 extracted cells). The limit is 6 ns, and the stretch target of 4 ns is
-missed at ss, -40 C alone.
+met at every corner.
 
 ======= ======= =======
 Corner  -40 C   125 C
 ======= ======= =======
-tt      3.59    3.05
-ss      4.69    3.80
-ff      2.75    2.48
-sf      3.91    2.95
-fs      3.57    3.23
+tt      2.70    2.29
+ss      3.49    2.84
+ff      2.06    1.86
+sf      2.92    2.18
+fs      2.76    2.48
 ======= ======= =======
 
 Read access against supply at ss, -40 C is plotted below (supply sweep
-of `make datasheet-runs` at commit 5bbe118, extracted cells).
+of `make datasheet-runs` at commit 675c04e, extracted cells).
 
 .. image:: access_supply.png
    :width: 800
 
-Setup and hold of each input at the macro's pins, through the test mux
-and its clock leg, are given in the next table, in ns, at each corner's
-own supply and temperature (tt 1.8 V, 27 C, ss and sf 1.35 V, -40 C, ff
-and fs 1.95 V, 125 C) and at ff, 1.95 V, -40 C, the fast corner of the
-engine's flow. The ss and sf columns come from the CI run of commit
-0a254b0 and the others from `make setup-hold` on the benches of commit
-ad92239, all on extracted cells. The limit is 0.5 ns, and a negative
-setup means that the input may change after the edge.
+Setup and hold of each input at the pins are given in the next table, in
+ns, at ss and sf, 1.35 V, -40 C, where each figure is worst (CI run of
+commit 37937ee, extracted cells). The limit is 0.5 ns, and a negative
+setup means that the input may change after the edge. The figures at
+tt, ff and fs have not been rerun on the latch select.
 
-=========== ======= ======= ======= ======= ======= ==========
-Figure (ns) tt      ss      ff      sf      fs      ff, -40 C
-=========== ======= ======= ======= ======= ======= ==========
-A setup     0.000   0.156   -0.016  0.188   0.000   0.000
-A hold      0.125   0.344   0.094   0.328   0.109   0.094
-D setup     -0.047  -0.109  -0.047  -0.063  -0.078  -0.031
-D hold      0.141   0.344   0.094   0.328   0.125   0.094
-WEN setup   0.047   0.297   0.031   0.281   0.031   0.031
-WEN hold    0.141   0.344   0.094   0.328   0.125   0.094
-CEN setup   0.063   0.281   0.016   0.313   0.016   0.031
-CEN hold    0.063   0.328   0.063   0.328   0.016   0.047
-=========== ======= ======= ======= ======= ======= ==========
+=========== ======= =======
+Figure (ns) ss      sf
+=========== ======= =======
+A setup     0.250   0.203
+A hold      0.328   0.313
+D setup     -0.016  0.031
+D hold      0.328   0.328
+WEN setup   0.344   0.344
+WEN hold    0.344   0.328
+CEN setup   0.313   0.375
+CEN hold    0.313   0.313
+TM setup    0.406   0.453
+TM hold     -0.031  -0.078
+=========== ======= =======
 
 An input is judged on a write and a read of word 10 next to word 5, with
 every address pin moving. The operation is correct when the cells take
 the right value, no other WL or RWL rises above 10% of VDD, and the
 selected line reaches 50% at most 50 ps later than with the input in good
 time. The search steps are 15.6 ps. CEN is judged on a write, WEN on a
-read and a write.
+read and a write, and TM on a write with every input moving with it.
 
 4. Margins
 ==========
 
 The cell and read-path margins are given in the next table, from the CI
-run of commit 0a254b0 on extracted cells. Read SNM and write margin are
+run of commit 37937ee on extracted cells. Read SNM and write margin are
 the mean minus 3 sigma of 40 fixed-seed mismatch samples at each corner.
 The replica margin is the time from the last data sense trip to SAE, over
 40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
@@ -250,8 +247,8 @@ Figure                             Limit      Worst    Where
 ================================== ========== ======== ===================
 Read SNM, RWL high                 200 mV min 400.4 mV sf, 1.35 V
 Write margin, bitline sweep        150 mV min 308.0 mV fs, 1.35 V
-Replica margin, mean               0 ps min   786 ps   sf, 1.35 V, 125 C
-Replica margin, sigma over mean    0.2222 max 0.122    fs, 1.35 V, -40 C
+Replica margin, mean               0 ps min   353 ps   sf, 1.35 V, 125 C
+Replica margin, sigma over mean    0.2222 max 0.202    fs, 1.35 V, -40 C
 Output stage holds the value read  pass       pass     240 samples
 ================================== ========== ======== ===================
 
@@ -268,20 +265,23 @@ table.
 ==================
 
 The standby currents are given in the next table, from the CI run of
-commit 0a254b0. The array's figure is per bit, with all lines at their
+commit 37937ee. The array's figure is per bit, with all lines at their
 standby levels, taken from the worse of all 0 and all 1 stored. The
 macro's figures are drawn from VDD and VDDA together with CEN high and
-CLK stopped, and are held to the array's limit of 50 nA a bit applied to
-all 256 bits.
+CLK stopped, with the engine's routed netlist (the kit's cells,
+extracted) beside the core on the same VDD, held in reset, and the
+core's pins driven opposite to the engine's parked outputs. They are
+held to the array's limit of 50 nA a bit applied to all 256 bits. Of the
+3.59 uA at ff, the engine draws 0.53 uA and the pins 0.03 uA.
 
 ======================== ======== ========= ================== ===============
 Figure                   Limit    Value     Where              View
 ======================== ======== ========= ================== ===============
-Array, per bit           50 nA    0.481 nA  ff, 1.95 V, 125 C  extracted array
-Macro, CLK stopped low   12.8 uA  2.78 uA   ff, 1.95 V, 125 C  extracted cells
-Macro, CLK stopped high  12.8 uA  2.06 uA   ff, 1.95 V, 125 C  extracted cells
-Macro, CLK stopped low   12.8 uA  0.41 uA   tt, 1.8 V, 27 C    extracted cells
-Macro, CLK stopped high  12.8 uA  0.27 uA   tt, 1.8 V, 27 C    extracted cells
+Array, per bit           50 nA    0.479 nA  ff, 1.95 V, 125 C  extracted array
+Macro, CLK stopped low   12.8 uA  3.59 uA   ff, 1.95 V, 125 C  extracted cells
+Macro, CLK stopped high  12.8 uA  2.13 uA   ff, 1.95 V, 125 C  extracted cells
+Macro, CLK stopped low   12.8 uA  0.91 uA   tt, 1.8 V, 27 C    extracted cells
+Macro, CLK stopped high  12.8 uA  0.30 uA   tt, 1.8 V, 27 C    extracted cells
 ======================== ======== ========= ================== ===============
 
 Most of the macro's standby current flows in the periphery. The pull-ups
@@ -294,29 +294,28 @@ open.
 ==========================
 
 The supply power with reads and writes alternating at 50 MHz is given in
-the next table, from the CI run of commit 0a254b0 on extracted cells,
-against a limit of 1 mW. It is drawn from VDD and VDDA together, test mux
-included, and averaged over eight whole cycles, one access a cycle. The
+the next table, from the CI run of commit 37937ee on extracted cells,
+against a limit of 1 mW. It is drawn from VDD and VDDA together and
+averaged over eight whole cycles, one access a cycle. The
 energy per access is that power multiplied by the 20 ns cycle, which
 makes it the mean over a read cycle and a write cycle.
 
 =========================== ========= ================
 Figure                      Value     Where
 =========================== ========= ================
-Supply power                0.253 mW  tt, 1.8 V, 27 C
-Energy per access           5.07 pJ   tt, 1.8 V, 27 C
+Supply power                0.259 mW  tt, 1.8 V, 27 C
+Energy per access           5.17 pJ   tt, 1.8 V, 27 C
 =========================== ========= ================
 
 The energy of a read and of a write alone, as the model takes them from
 the block runs of its bench at each corner, is given in the next table
-(CI run of commit 0a254b0, model bench, extracted cells). The block runs
-leave out the test mux.
+(CI run of commit 37937ee, model bench, extracted cells).
 
 ====================== ====== ====== ====== ====== ======
 Energy (pJ)            tt     ss     ff     sf     fs
 ====================== ====== ====== ====== ====== ======
-Read                   5.74   2.92   7.61   2.82   7.52
-Write                  3.66   1.93   4.86   1.85   4.88
+Read                   6.22   3.20   8.57   3.10   8.35
+Write                  3.65   1.93   4.98   1.86   4.93
 ====================== ====== ====== ====== ====== ======
 
 7. Data retention voltage
@@ -325,7 +324,7 @@ Write                  3.66   1.93   4.86   1.85   4.88
 The data retention voltage is the lowest VDDA at which both lobes of the
 hold butterfly of bitcell9t stay open, stepped down by 25 mV with the
 bitlines at VDD. Its stretch target is 0.8 V at 27 C, typical. The next
-table gives the typical figure from the CI run of commit 0a254b0 and the
+table gives the typical figure from the CI run of commit 37937ee and the
 highest figures of the 13 crossings of process, supply and temperature
 from `make crossings` at commit bfd05c5, all on the extracted cell.
 
@@ -344,24 +343,25 @@ through a header is not built.
 ==================
 
 The array is drawn in Magic from the kit's device generators under the
-ordinary logic rules. In the CI run of commit 0a254b0 it was clean in
-KLayout's DRC deck and Magic's full rules, and netgen LVS matched 2,448
-devices and 83 ports. The sizes on the cells' frames are given in the
+ordinary logic rules. In the CI run of commit 37937ee it was clean in
+KLayout's DRC deck and Magic's full rules, and netgen LVS matched 2,651
+devices. The sizes on the cells' frames are given in the
 next table.
 
 ========================= ================ ========
 Item                      Size (um)        Area
 ========================= ================ ========
 bitcell9t                 4.50 x 4.38      19.7 um2
-replica9t                 3.20 x 4.38      14.0 um2
-Array with replica column 81.6 x 70.6      5,760 um2
-Array, per bit                             22.5 um2
+replica9t                 12.20 x 4.38     53.4 um2
+Array with replica column 96.4 x 70.6      6,805 um2
+Array, per bit                             26.6 um2
 ========================= ================ ========
 
-Each row pitch of the replica column holds the active replica stack and
-two dummy stacks. The March C- engine and test mux, placed and routed by
-the stock OpenROAD flow, take 251 cells and 2,227 um2 at 43% utilisation
-(flow bench of the CI run of commit 5bbe118). The periphery of the core
+Each replica9t holds four read stacks of the data cell's own devices in
+parallel. The replica column holds one active replica9t a row and six
+dummy cells with their RWL tied low. The March C- engine, placed and
+routed by the stock OpenROAD flow, takes 180 cells and 2,211 um2 (flow
+bench of the CI run of commit 37937ee). The periphery of the core
 is not drawn, so the area of the whole macro is not known. The bitcell, the replica stack and the array are
 shown below (`make png`).
 
@@ -390,13 +390,13 @@ Extracted leaf cells        bitcell9t and replica9t, drawn by         every benc
 Extracted array             the array, drawn by layout/array.tcl      DRC, LVS and standby leakage of the array
 Real-number model           rtl/ninecell_model.sv                     system simulation, timing and energy from block
                                                                       runs at the corner
-Engine and wrapper RTL      rtl/march_cm.sv, rtl/ninecell.sv          March C- engine, test mux and macro top
-Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine and test mux, timed at ss_n40C_1v35 and
+Engine and wrapper RTL      rtl/march_cm.sv, rtl/ninecell.sv          March C- engine and macro top
+Flow                        Yosys and OpenROAD on sky130_fd_sc_hd     engine, timed at ss_n40C_1v35 and
                                                                       ff_n40C_1v95 with a 5% derate
 =========================== ========================================= ===================================================
 
 The model, the logic and the flow gave the figures in the next table
-(CI run of commit 0a254b0). The model's read access is the sum of its
+(CI run of commit 37937ee). The model's read access is the sum of its
 clock buffer, decode, read bitline, replica lag and output stage delays,
 each taken from block runs at the corner, and is compared with the full
 read path of the core on extracted cells at the same corner.
@@ -404,24 +404,22 @@ read path of the core on extracted cells at the same corner.
 =========================================================== ======== =========================
 Figure                                                      Limit    Value
 =========================================================== ======== =========================
-Model read access against the core, worst corner            15%      0.67% (ff)
+Model read access against the core, worst corner            15%      0.65% (fs)
 Full March C- against the model, every corner               0        0 failures
 March C- engine testbench, Icarus and Verilator             0        0 failures (9 cases each)
-Engine and mux outputs unknown after reset, Icarus          0        0
-Routed engine and mux, setup slack, ss_n40C_1v35, 5% derate 0 ns min 1.86 ns
-Routed engine and mux, hold slack, ff_n40C_1v95, 5% derate  0 ns min 0.081 ns
+Engine outputs unknown after reset, Icarus                  0        0
+Routed engine, setup slack, ss_n40C_1v35, 5% derate         0 ns min 2.216 ns
+Routed engine, hold slack, ff_n40C_1v95, 5% derate          0 ns min 0.174 ns
 Routing violations                                          0        0
 =========================================================== ======== =========================
 
 The model's read access at each corner is given in the next table, in ns,
-at the corner's own supply and temperature. The core's figure here has
-no test mux in front, so it lacks the clock leg that the read access of
-section 3.5 includes.
+at the corner's own supply and temperature.
 
 =========================== ====== ====== ====== ====== ======
 Figure (ns)                 tt     ss     ff     sf     fs
 =========================== ====== ====== ====== ====== ======
-Model read access           1.526  4.239  1.208  3.515  1.456
-Core, full read path        1.521  4.239  1.200  3.523  1.447
+Model read access           1.263  3.496  1.002  2.919  1.216
+Core, full read path        1.258  3.491  0.997  2.924  1.208
 =========================== ====== ====== ====== ====== ======
 

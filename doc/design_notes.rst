@@ -1040,3 +1040,160 @@ runs together, the time is their sum.
      - 0.25326
      - 119.6
      - 117.0
+
+4. Test select and read path
+============================
+
+The failures below were met while the test select moved from the
+wrapper's mux into the input latches and the read path was reworked for
+read access at ss, 1.35 V, -40 C. Figures come from `signoff sim` runs
+of the commits named, with bitcell9t and replica9t extracted and the
+periphery on its schematic, and name the bench and corner.
+
+4.1 Select stage in series with the latch's input
+-------------------------------------------------
+
+The first cut of the select put a third device in each input stack, and
+the idle stage's inner node hung on the shared nodes next to X. The CEN
+setup came to 0.516 and 0.547 ns and the TM setup to 0.75 and 0.77 ns at
+ss and sf (setup_hold_cen, bb3df72), against 0.297 and 0.328 ns for the
+former latch without the mux. The TM path also waited for the local
+complement and a narrow engine pull-up, and a TM rise with D high
+loaded X with the pin stage's pull-down. The engine's select devices
+and the pin's data devices now sit next to the shared nodes, which also
+frees the pin's timing from the engine's parked levels, and the devices
+were widened (a 10 um pin pull-up select, a 5.04/0.18 pin data pfet,
+a 10/0.18 and 6.72/0.15 engine pull-up and a 2.52 um complement nfet).
+An intermediate sizing gave a TM setup of 0.484 ns at sf, one search
+step from the row, so the final one was taken: CEN setup 0.313 and
+0.359 ns, TM setup 0.406 and 0.438 ns at ss and sf (dc2ff15). Delaying
+the latch's close by two local gates was tried and dropped, since LEN
+became lighter, RE fired earlier and the CEN setup grew to 0.469 and
+0.500 ns.
+
+4.2 Read access target missed
+-----------------------------
+
+Without the wrapper's clock leg, read access at ss, 1.35 V, -40 C was
+4.226 ns (read_access, 6da3a70 with the core driven directly). Three
+attempts were made at the 3.3 ns target, each with the data stack left
+as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Read access (ns)
+     - Why it fell short
+   * - A
+     - Output stage capturing a 1 through one pull-up gated by NAND(SAE,
+       SO), 20 um SAE driver, one replica stack of W = 2.4 with 30
+       dummy stacks, first clock sizing
+     - 3.468
+     - The replica margin failed its spread row at fs, 1.35 V, -40 C
+       (0.258 against 0.2222). About 34 dummy stacks would meet it, for
+       an estimated 3.55 ns.
+   * - B
+     - As A with four data-sized stacks in each replica cell and six
+       dummy cells
+     - 3.457
+     - Every margin row met, but fs, -40 C sets the dummy count and ss
+       carries about 170 ps more margin (591 against 422 ps mean).
+   * - C
+     - As B with a faster clock front end (CKB, CK, LEN_B, LEN and the
+       RD_B stack widened)
+     - 3.293
+     - LEN closed the latches about 0.17 ns sooner and the wider RD_B
+       stack loaded RD_EN, so the WEN setup at ss came to 0.625 ns and
+       the TM setup to 0.547 ns against 0.5 ns.
+
+The front end of C was put back to its former sizes, and RE (12/6 um)
+and the SAE driver (20/8 um) kept their widths. The result, 3.482 ns
+(521328a), is the best figure with every row met, and the target stays
+open in the pending list. The drawn periphery's wire, estimated at about
+0.2 ns, would leave it about 0.3 ns inside the 4 ns stretch row.
+
+4.3 Wide replica stack off the data stack's corner
+--------------------------------------------------
+
+One replica stack of W = 2.4 with 30 dummy stacks gave a mean margin of
+350 ps at fs, 1.35 V, -40 C (sigma over mean 0.258) and 598 ps at ss
+(replica_margin, 40 samples). In nominal runs its time from RWL to DONE
+grew by 1.25 times from fs to ss against 1.14 times for the data stack,
+and two stacks of W = 1.2 gave 1.24 times. Wider devices fall in other
+bins of the kit's model, which move differently with the corner. Four
+stacks of the data cell's own W = 0.6 in parallel give 1.158 times, so
+each replica cell now holds four, twice the former replica's area, and
+six dummy cells meet the margin rule (fc1dbe4). About 80 of the 85 ps of
+spread at fs come from the data column, so four times the former area
+would gain about 15 ps of margin and load every RWL with about 12 fF
+more, which decoder_rwl can't spare.
+
+4.4 Operating-point guesses lost on the four stacks
+---------------------------------------------------
+
+With four identical stacks in each replica cell, LVS could not name
+their inner nodes in the extracted netlist, so the replica-margin bench's
+guesses for them were ignored, and the new output stage's NGB node had
+none. Newton took 293 iterations (4.2 s) against 44 (1.2 to 1.9 s). The
+inner nodes are now labelled in the drawing, and NGB has a guess.
+
+4.5 Metal3 notch at the dummy's RWL tie
+---------------------------------------
+
+The dummy cell's RWL tie to VSS was a metal3 spur, which left a notch
+beside the gate landings: 12 errors of KLayout's m3.2 and 48 of Magic's
+met3.2 (signoff run signoff/array.toml). The tie is one wide block of
+metal3.
+
+4.6 Output stage slow on a falling Q
+------------------------------------
+
+SAE rose in 275 ps (10 to 90%) into the SAEB-gated pfet stack of the
+capture, and SAE to Q took 0.56 ns at ss, 1.35 V, -40 C. Resizing the
+stack gave 0.51 ns and a single pull-up gated by NAND(SAE, SO) 0.42 to
+0.45 ns. With the SAE driver at 20 um (a 203 ps edge) it is 0.39 ns
+(1742d91). Larger LAT devices loaded LAT and gave 0.398 ns, and a larger
+SAE NAND widened the gap between ss and fs (189 against 171 ps), so
+neither was kept.
+
+4.7 Setup start run left at mid-rail
+------------------------------------
+
+At ff, 1.95 V, -40 C the setup and hold benches' start run left the
+clock buffer, LEN, RE and WE near mid-rail after gmin stepping, and the
+preset stopped with a WL or RWL risen (setup_hold_address). The former
+latch fails the same way once the mux is gone, so the fault was older
+than the select. Node-set guesses did not steer it. The start run now
+holds the control and latches at their idle levels with .ic (428077c),
+and the ss and sf figures did not move.
+
+4.8 Detailed routing of the small engine block
+----------------------------------------------
+
+With the mux gone, the flow routes the engine alone, 178 cells. At 35%
+core utilisation the detailed router needed 17 iterations (142 s) to
+clear metal3 spacing at the pins of the small die (make flow, 44c15eb).
+At 25% the whole flow takes about 70 s and ends with no violation.
+
+4.9 T_D load under the widened select
+-------------------------------------
+
+The flow first gave T_D 150 fF, the estimate for 16 latch inputs and
+about 75 um of wire. The select of 4.1 then made each engine input about
+13 fF, so T_D carries about 230 fF and each other T_ output about 30 fF.
+With those loads the flow drives T_D by buf_8 (a 1.78 ns slew at
+ss_n40C_1v35 with 4.2 ns of slack, 2389347), and the T_D setup case
+takes buf_8 as its driver. The stock flow's port buffering also put
+clkdlybuf4s15_1 on every output, so T_CEN settles about 6.4 ns after the
+falling edge at ss_n40C_1v35, with 2.88 ns of slack left, and was kept.
+
+4.10 Engine leakage below the Liberty sum
+-----------------------------------------
+
+The engine's routed netlist on the kit's extracted cells draws 0.53 uA
+at ff, 1.95 V, 125 C in the standby bench, where the kit's Liberty at
+ff_100C_1v95 sums to 1.39 uA for the same cells. The bench's figure,
+taken from the transistors at the row's own corner, is the one that the
+macro_standby row counts.

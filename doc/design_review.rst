@@ -281,9 +281,9 @@ run is named.
 
 A review of the complete macro and of the plan beyond the specification
 added the cases in the next table. They were found by hand estimates and
-short runs of single devices, cells and leaf blocks. Only the cases taken
-up so far are listed, and the others come with the parts that they
-concern.
+short runs of single devices, cells and leaf blocks. The cases taken up
+so far are listed, and the others (R27 to R31, on the retention mode)
+come with the parts that they concern.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +294,54 @@ concern.
      - Severity
      - Fix
      - Covered by
+   * - R20
+     - At ss, 1.35 V, -40 C a data leg of the wrapper's test mux slowed by
+       about 33 ps a fF on its rising edge and the matched clock leg by
+       about 10. With the same wire on every leg, the address setup
+       (0.17 ns) would reach the 0.5 ns row at about 14 fF and the CEN
+       and WEN setup (0.33 ns) at about 7 fF, 50 to 100 um of route for
+       a separately placed wrapper.
+     - major
+     - The test select moved into the core's input latches, each with a
+       gated input stage for its pin and one for the engine, so no
+       standard cell stands between a pin and a latch.
+     - Setup and hold rows at ss and sf on the new latches: at ss and sf in the CI run of 37937ee, address setup 0.250 ns, CEN 0.375 ns and WEN 0.344 ns at worst, with no wire taken from a wrapper (README, section 3.3)
+   * - R21
+     - The clock leg added 0.31 ns from CLK to the core and 0.45 ns to
+       LEN at ss, 1.35 V, -40 C, outside the read budget, and the
+       decoder bench measured from the core's CLK rather than the pin.
+     - minor
+     - The clock leg went with the mux. CLK reaches the control's clock
+       buffer straight from the pin.
+     - decoder_rwl and read_access, measured from CLK at the pin, which
+       is now the core's: 1.228 ns at ss, 1.35 V, -40 C, and read access 3.49 ns there (CI run of 37937ee)
+   * - R22
+     - The engine's 224 kit cells leak about 1.3 uA at ff, 1.95 V,
+       100 C by the kit's Liberty, 47% on top of the 2.78 uA printed
+       for the core.
+     - minor
+     - The engine's mapped netlist, extracted from the kit's layouts,
+       stands beside the core in the standby bench on the same VDD.
+     - macro_standby with the engine: 3.59 uA at ff, 1.95 V, 125 C with the engine's 0.53 uA, against 12.8 uA (CI run of 37937ee)
+   * - R23
+     - DONE runs about 75 um across 16 column stacks. Extracted leaf by
+       leaf without a DONE port, the net would lose about 24 fF, hiding
+       0.23 ns of DONE to SAE at ss, 1.35 V, -40 C.
+     - critical
+     - Every line that crosses a leaf is a port of that leaf in its
+       schematic and layout, an undrawn line keeps its estimated wire,
+       and read access is measured on the extracted core once every
+       block is drawn.
+     - Open until the periphery is drawn, by the leaves' ports and read
+       access on the extracted core.
+   * - R24
+     - The replica lag's spread (7% of the data stack's 1.25 ns and 5%
+       of the replica's own fall) floors the lag near 0.4 ns under the
+       4.5-sigma rule, and replica area, clock path and output stage
+       together reached about 3.66 ns with the clock leg.
+     - major
+     - The clock leg went (R21). Each replica9t holds four stacks of the data cell's own devices, which track the data stack across the corners where one wide stack did not, with six dummy cells set by the margin rule. The output stage captures a 1 through one pull-up gated by NAND(SAE, SO), and RE and SAE have wider drivers. The data stack is not widened (design notes 4.2 and 4.3).
+     - read_access at every corner and the replica-margin rows: 3.49 ns at ss, 1.35 V, -40 C, the 4 ns stretch row met at every corner, and the replica margin's spread at most 0.202 (CI run of 37937ee). The project's 3.3 ns target stays open after three recorded attempts, the fastest of which (3.29 ns) broke the WEN and TM setup rows
    * - R25
      - The last clean-clone CI run took 46 minutes, and two on another
        8-core machine took 89 and 82 minutes and failed, because both
@@ -317,8 +365,47 @@ concern.
        cores and 151 CPU-minutes, beside 590ffef held to two other cores
        in 6672 s and 218 CPU-minutes; 6da3a70 (0a254b0 with documents)
        in 4380 s held to 2 cores alone on the machine and 144
-       CPU-minutes. No run came within half its time-out (README,
-       section 3.7)
+       CPU-minutes; 37937ee (latch select and new read path) in 1666 s
+       on 8 cores and 171 CPU-minutes. No run came within half its
+       time-out (README, section 3.7)
+   * - R26
+     - The model gave 4.238 ns and the full path 4.237 ns at ss, both
+       built from the same leaf netlists, so wire that no leaf carries
+       moves both alike.
+     - minor
+     - The model is compared with read access on the extracted core as
+       a whole once the core is drawn.
+     - Open until the core is drawn.
+   * - R32
+     - With the latches on a switched rail in retention, TM's complement
+       falls to 0 and both pfets of a transmission-gate select turn on,
+       joining every pin to its T_ net and the D pins to each other
+       through T_D (74 uA for one pair of D pins at tt).
+     - critical
+     - Each latch has two gated input stages, so pins and T_ nets reach
+       gates only.
+     - The input latch's schematic (no pin or T_ net reaches a source or
+       drain); the retention current row with the pins at mixed levels
+       comes with the retention mode.
+   * - R33
+     - A latch-sized transmission gate adds 127 ps to a rising input at
+       ss, 1.35 V, -40 C, taking the WEN setup to 0.47 ns, and an off
+       gate whose pin and T_ net differ leaks about 0.29 uA at ff,
+       125 C.
+     - major
+     - The gate-only select of R32, and TM timed to CLK like CEN.
+     - Setup and hold rows of TM at ss and sf, and macro_standby with
+       the pins opposite to the engine's outputs: TM setup 0.406 and 0.453 ns and hold -0.031 and -0.078 ns at ss and sf, and macro_standby 3.59 uA with the pins opposite to the engine's parked outputs (CI run of 37937ee)
+   * - R34
+     - Every transistor bench tied TM low, so the engine-side stages,
+       TM's distribution and T_D's fan-out to 16 latches were never
+       simulated.
+     - major
+     - The transistor March C- at typical runs with TM high and the
+       engine's mapped netlist on the T_ pins, one setup case runs on
+       the T_ path at ss with T_D fully loaded, the flow gets T_D's load
+       and the reset test covers the engine's outputs.
+     - make march-tt with TM high and the T_ path setup case: at commit dbce02f, 80 reads sensed, 1280 bits and no failure, with BIST_DONE and BIST_PASS high (README, section 3.5); the rerun on the final latch select and the T_D setup case for a write of 0 are in the pending list
    * - R35
      - The CI of 590ffef, green on 8 cores, took 121 minutes held to 2
        cores on another machine of the workplace, past its limit of 120,
