@@ -253,7 +253,7 @@ Output stage holds the value read  pass       pass     240 samples
 ================================== ========== ======== ===================
 
 The read butterfly at sf, 1.35 V, -40 C is shown below with the largest
-square of each lobe (snm run of `make datasheet-runs` at commit 5bbe118,
+square of each lobe (snm run of `make datasheet-runs` at commit 675c04e,
 bitcell9t extracted). It is the nominal sample of that corner, without
 mismatch, and its squares are larger than the mean minus 3 sigma in the
 table.
