@@ -394,10 +394,12 @@ of the time. The run took 1666 s (28 minutes) and 10,250 s of CPU
 limits compared and passed. Its spec check took 1477 s and its faults
 72 s, and its bench times summed to 169.8 minutes. The replica-margin
 runs cost 43.7 CPU-minutes against 27.8 for 0a254b0. The replica column
-now holds 88 read stacks against 48, and one sample at fs, 1.35 V,
--40 C, run alone, took 8.5 s of one thread, 2.2 s of it in the
-operating point (40 Newton iterations) and 2.7 s in the transient; the
-rest of the rise under CI's load has not been traced. The CEN bench
+now holds 88 read stacks against 48. Six samples at fs, 1.35 V, -40 C,
+run by `signoff sim` side by side with the same six of commit 986d5ea,
+took 48.1 s of CPU against 41.2 s, 17% more, so most of the rise in CI
+came with its load and has not been traced to a cause. One sample there,
+run alone, spends 2.2 s in its operating point (40 Newton iterations)
+and 2.7 s in its transient. The CEN bench
 took 5.6 minutes against 2.6, since it also searches TM. The function bench
 fell to 45.4 minutes without the mux. No cut has yet paid for the rest,
 and a run of 37937ee held to two cores has not been made. The engine's
