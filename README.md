@@ -526,7 +526,7 @@ signoff/pending lists every row not met and every part not built yet, and
 built and every binding row is met. The list holds the project's 3.3 ns
 target of read access, missed at 3.49 ns (section 3.1), the records
 outside CI not yet rerun on the latch select and the new read path
-(`make setup-hold` and `make crossings`), and the T_D setup case for a
-write of 0, which stops at its start check with the routed engine's
-driver (section 3.3). None of them gates CI. The periphery is not drawn,
+(`make setup-hold`, `make crossings` and `make march-tt`, section 3.5),
+and the T_D setup case for a write of 0, which stops at its start check
+with the routed engine's driver (section 3.3). None of them gates CI. The periphery is not drawn,
 so the macro's area is that of the array and the routed engine alone.
