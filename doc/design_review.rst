@@ -405,7 +405,7 @@ come with the parts that they concern.
        engine's mapped netlist on the T_ pins, one setup case runs on
        the T_ path at ss with T_D fully loaded, the flow gets T_D's load
        and the reset test covers the engine's outputs.
-     - make march-tt with TM high and the T_ path setup case: at commit dbce02f, 80 reads sensed, 1280 bits and no failure, with BIST_DONE and BIST_PASS high (README, section 3.5); the rerun on the final latch select and the T_D setup case for a write of 0 are in the pending list
+     - make march-tt with TM high and the T_ path setup case: at commit 675c04e, 80 reads sensed, 1280 bits and no failure, with BIST_DONE and BIST_PASS high (README, section 3.5); the T_D setup case for a write of 0 is in the pending list
    * - R35
      - The CI of 590ffef, green on 8 cores, took 121 minutes held to 2
        cores on another machine of the workplace, past its limit of 120,

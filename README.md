@@ -317,12 +317,9 @@ falling edge, 10 ns before the rising edge that captures it.
 
 The transistor-level March C- at typical (`make march-tt`, outside CI)
 runs with TM high and the engine's routed netlist on the core's T_ pins.
-At commit dbce02f, before the select devices of design notes 4.1 were
-widened, it sensed all 80 reads and read 1280 bits with no failure, and
-BIST_DONE and BIST_PASS rose (runs/march_cm_tt.log of that commit, 3417 s
-of one thread). A rerun on the final latch select was ended by the
-machine's memory limit beside a CI run, and stands in the pending list
-until it is made.
+At commit 675c04e it sensed all 80 reads and read 1280 bits with no
+failure, and BIST_DONE and BIST_PASS rose (runs/march_cm_tt.log, 3,503 s
+of one thread).
 
 ### 3.6 Planted faults
 
@@ -526,7 +523,7 @@ signoff/pending lists every row not met and every part not built yet, and
 built and every binding row is met. The list holds the project's 3.3 ns
 target of read access, missed at 3.49 ns (section 3.1), the records
 outside CI not yet rerun on the latch select and the new read path
-(`make setup-hold`, `make crossings` and `make march-tt`, section 3.5),
+(`make setup-hold` and `make crossings`, section 3.5),
 and the T_D setup case for a write of 0, which stops at its start check
 with the routed engine's driver (section 3.3). None of them gates CI. The periphery is not drawn,
 so the macro's area is that of the array and the routed engine alone.
