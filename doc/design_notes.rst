@@ -1197,3 +1197,24 @@ at ff, 1.95 V, 125 C in the standby bench, where the kit's Liberty at
 ff_100C_1v95 sums to 1.39 uA for the same cells. The bench's figure,
 taken from the transistors at the row's own corner, is the one that the
 macro_standby row counts.
+
+4.11 T_D setup case stopped at its start check with buf_8
+---------------------------------------------------------
+
+With buf_8, the cell that drives T_D in the routed engine of 4.9, the
+T_D setup case for a write of 0 at ss, 1.35 V, -40 C stopped at its
+preset check with 52 of 53 storage pairs apart, before any pin moved
+(make t-data-setup at 675c04e, runs/t_data_setup.log). The same case
+with buf_4 ran to its end (1.047 ns from the driver's input, 0.293 ns at
+the T_D pin), and the write of 1 ran with buf_8 (0.797 and -0.019 ns).
+The cause has not been found, so no fix has been made, and the case
+stands in the pending list.
+
+4.12 March C- rerun ended by the memory limit
+---------------------------------------------
+
+The first rerun of make march-tt on the final latch select, beside a CI
+run on seven lanes, was ended by the kernel's out-of-memory killer after
+39 minutes, since the deck with the engine holds 4.5 GB against 3.1 GB
+for a whole core. It was rerun once the CI run had ended (675c04e,
+runs/march_cm_tt.log) and passed.
