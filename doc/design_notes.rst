@@ -1216,5 +1216,5 @@ stands in the pending list.
 The first rerun of make march-tt on the final latch select, beside a CI
 run on seven lanes, was ended by the kernel's out-of-memory killer after
 39 minutes, since the deck with the engine holds 4.5 GB against 3.1 GB
-for a whole core. It was rerun once the CI run had ended (675c04e,
-runs/march_cm_tt.log) and passed.
+for a whole core. It was started again once the CI run had left its whole-core
+benches and held under 12 GB (675c04e, runs/march_cm_tt.log), and passed.
