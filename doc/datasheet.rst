@@ -235,12 +235,15 @@ read and a write, and TM on a write with every input moving with it.
 ==========
 
 The cell and read-path margins are given in the next table, from the CI
-run of commit 37937ee on extracted cells. Read SNM and write margin are
-the mean minus 3 sigma of 40 fixed-seed mismatch samples at each corner.
-The replica margin is the time from the last data sense trip to SAE, over
-40 samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma of at most
-0.2222 of a positive mean puts the mean minus 4.5 sigma at or above zero,
-which covers a 4-sigma-slow cell against a 2-sigma-fast replica.
+run of commit 37937ee on extracted cells, tiled into the array for the two
+replica-margin rows. Read SNM and write margin are the mean minus 3 sigma
+of 40 fixed-seed mismatch samples at each corner. The replica margin is
+the time from the last data sense trip to SAE, over 40 samples at ss, sf
+and fs, 1.35 V, -40 C and 125 C. These samples tile the separately
+extracted cells, whose replica bitline carries more wire than the drawn
+array's, so the drawn replica fires SAE sooner. On the drawn array's
+extraction the spread row fails at fs, 1.35 V, -40 C, and a slow cell's
+sense can trip after SAE rises.
 
 ================================== ========== ======== ===================
 Figure                             Limit      Worst    Where

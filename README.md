@@ -151,9 +151,11 @@ given in the next table, in ns.
 
 The project's own rows gave the figures in the next table. The replica
 margin is the time from the last data sense trip to SAE, over 40 mismatch
-samples at ss, sf and fs, 1.35 V, -40 C and 125 C. A sigma at most 0.2222
-of a positive mean puts the mean minus 4.5 sigma at or above zero, which
-covers a 4-sigma-slow cell against a 2-sigma-fast replica. The macro's
+samples at ss, sf and fs, 1.35 V, -40 C and 125 C. These samples tile
+the separately extracted cells, whose replica bitline carries more wire
+than the drawn array's, so the drawn replica fires SAE sooner. On the
+drawn array's extraction the spread row fails at fs, 1.35 V, -40 C, and a
+slow cell's sense can trip after SAE rises. The macro's
 standby current is drawn from VDD and VDDA together with CEN high and CLK
 stopped, with the engine's routed netlist beside the core on the same
 VDD, held in reset, and the core's pins driven opposite to the engine's
@@ -166,8 +168,8 @@ and the pins 0.03 uA (0.09 and 0.02 uA at tt).
 | Written cell holds its state 2 ns after WL falls       | pass       | pass       | every corner, 1.35 V  | extracted cells |
 | CLK at the pin to the selected RWL at the replica column | 1.4 ns   | 1.228 ns   | ss, 1.35 V, -40 C     | extracted cells |
 | Only the addressed WL and RWL rise                     | pass       | pass       | every corner, 1.35 V  | extracted cells |
-| Replica margin, mean                                   | 0 ps min   | 353 ps     | sf, 1.35 V, 125 C     | extracted cells |
-| Replica margin, sigma over mean                        | 0.2222     | 0.202      | fs, 1.35 V, -40 C     | extracted cells |
+| Replica margin, mean                                   | 0 ps min   | 353 ps     | sf, 1.35 V, 125 C     | extracted cells, tiled |
+| Replica margin, sigma over mean                        | 0.2222     | 0.202      | fs, 1.35 V, -40 C     | extracted cells, tiled |
 | Output stage holds the value read, every sample        | pass       | pass       | 240 samples           | extracted cells |
 | Macro standby current, CLK stopped low, engine included | 12.8 uA   | 3.59 uA    | ff, 1.95 V, 125 C     | extracted cells |
 | Macro standby current, CLK stopped high (printed)      | 12.8 uA    | 2.13 uA    | ff, 1.95 V, 125 C     | extracted cells |
